@@ -1,0 +1,32 @@
+* the whole converter as the benches load it: the code pins code0..code8 are the deck's own
+
+.include ../spice/sherot_analog.spice
+.include logic.inc
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref iref 0 2u
+
+* clock, reset and rotation pins
+vclk clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 124.8n 250n)
+rclk clock_source clk 50
+vreset reset_source 0 pwl(0 0 60n 0 61n {vddd})
+rreset reset_source rst_n 50
+vdem dem_source 0 {vddd}
+rdem dem_source dem_en 50
+
+* converter
+xlogic vddd clk rst_n dem_en code0 code1 code2 code3 code4 code5 code6 code7 code8
++ sel_top0 sel_top1 sel_top2 sel_top3 sel_top4 sel_top5 sel_top6
++ sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
++ sel_lsb0 sel_lsb1 sel_lsb2 sherot_logic_cosim
+xdut vdda 0 iref clk
++ sel_top0 sel_top1 sel_top2 sel_top3 sel_top4 sel_top5 sel_top6
++ sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
++ sel_lsb0 sel_lsb1 sel_lsb2 outp outn sherot_analog
+xload 0 outp outn sherot_load
+
+* next stage
+xnext_p outp 0 cap_cmim w=25.8u l=25.8u
+xnext_n outn 0 cap_cmim w=25.8u l=25.8u

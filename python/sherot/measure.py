@@ -1,0 +1,46 @@
+"""Figures of the bench records.
+
+usage: python3 -m sherot.measure fit|inl RECORD
+fit: RECORD holds the 128 settled samples of the coded sine (time, v(outp) - v(outn)); prints max_error_lsb.
+inl: RECORD holds all 512 codes' outputs (code, v(outp) - v(outn)); prints inl_lsb.
+"""
+
+import sys
+
+from . import linearity, record, stimulus
+
+CODES = stimulus.FULL_CODE + 1
+
+
+def fitted_error(path):
+    codes = stimulus.coded_sine()
+    table = record.read_columns(path, len(codes))
+    return abs(linearity.worst(linearity.line_errors(codes, [value for _, value in table])))
+
+
+def inl(path):
+    table = record.read_columns(path, CODES)
+    if [int(round(code)) for code, _ in table] != list(range(CODES)):
+        raise record.RecordError(f"{path}: the codes are not 0 to {CODES - 1} in order")
+    return abs(linearity.worst(linearity.endpoint_inl([value for _, value in table])))
+
+
+FIGURES = {"fit": ("max_error_lsb", fitted_error), "inl": ("inl_lsb", inl)}
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in FIGURES:
+        print(__doc__.strip().split("\n")[2], file=sys.stderr)
+        return 2
+    name, measure = FIGURES[arguments[0]]
+    try:
+        value = measure(arguments[1])
+    except (record.RecordError, ValueError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+    print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

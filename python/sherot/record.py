@@ -1,0 +1,32 @@
+"""Sample records written by the benches."""
+
+import math
+from pathlib import Path
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_columns(path, rows, columns=2):
+    """The rows of a whitespace-separated numeric file, which must hold exactly `rows` lines of `columns` numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    table = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise RecordError(f"{path}:{number}: expected {columns} numbers, found {line.strip()!r}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise RecordError(f"{path}:{number}: value is not finite in {line.strip()!r}")
+        table.append(values)
+    if len(table) != rows:
+        raise RecordError(f"{path}: {len(table)} rows, expected {rows}")
+    return table

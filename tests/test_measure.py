@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from sherot import measure, record, stimulus
+
+from test_linearity import LSB_VOLTS, planted_one_lsb
+
+
+def write(path, rows):
+    path.write_text("".join(f" {x:.12e} {y:.12e}\n" for x, y in rows))
+    return path
+
+
+def sine_record(tmp_path, values):
+    return write(tmp_path / "samples.txt", [(240e-9 + 250e-9 * k, value) for k, value in enumerate(values)])
+
+
+def test_fit_reads_planted_error(tmp_path):
+    _, values = planted_one_lsb(at=7)
+    assert measure.fitted_error(sine_record(tmp_path, values)) == pytest.approx(1.0, abs=0.005)
+
+
+def test_fit_prints_its_figure(tmp_path, capsys):
+    _, values = planted_one_lsb(at=7)
+    assert measure.main(["fit", str(sine_record(tmp_path, values))]) == 0
+    assert capsys.readouterr().out.strip() == "max_error_lsb = 1.0000"
+
+
+def test_truncated_record_fails(tmp_path, capsys):
+    values = LSB_VOLTS * np.array(stimulus.coded_sine(), float)
+    path = sine_record(tmp_path, values[:100])
+    with pytest.raises(record.RecordError, match="100 rows, expected 128"):
+        measure.fitted_error(path)
+    assert measure.main(["fit", str(path)]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_garbled_record_fails(tmp_path):
+    values = LSB_VOLTS * np.array(stimulus.coded_sine(), float)
+    path = sine_record(tmp_path, values)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(record.RecordError, match=":6: not a number"):
+        measure.fitted_error(path)
+
+
+def test_missing_value_fails(tmp_path):
+    path = tmp_path / "samples.txt"
+    path.write_text("0 1\n1\n")
+    with pytest.raises(record.RecordError, match="expected 2 numbers"):
+        record.read_columns(path, 2)
+
+
+def test_nan_sample_fails(tmp_path):
+    path = write(tmp_path / "samples.txt", [(0, 0.1), (1, float("nan"))])
+    with pytest.raises(record.RecordError, match="not finite"):
+        record.read_columns(path, 2)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(record.RecordError, match="no such record"):
+        measure.fitted_error(tmp_path / "absent.txt")
+
+
+def test_inl_reads_bow(tmp_path):
+    codes = np.arange(512)
+    values = LSB_VOLTS * (codes + 0.3 * 4 * codes / 511 * (1 - codes / 511))
+    path = write(tmp_path / "transfer.txt", zip(codes, values))
+    assert measure.inl(path) == pytest.approx(0.3, abs=0.02)
+
+
+def test_inl_refuses_a_skipped_code(tmp_path):
+    codes = [*range(100), *range(101, 513)]
+    path = write(tmp_path / "transfer.txt", [(code, LSB_VOLTS * code) for code in codes])
+    with pytest.raises(record.RecordError, match="not 0 to 511 in order"):
+        measure.inl(path)
+
+
+def test_unknown_figure_is_a_usage_error(tmp_path):
+    assert measure.main(["sfdr", str(tmp_path / "x")]) == 2
