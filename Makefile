@@ -1,5 +1,7 @@
 RTL := rtl/sherot_logic.sv rtl/sherot_cosim.sv
 LOGIC_LIB := build/logic/sherot_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON := PYTHONPATH=python python3
 
 all: logic
 
@@ -14,7 +16,18 @@ $(LOGIC_LIB): $(RTL)
 	cd build/logic && ngspice vlnggen -- -Wall --top-module sherot_cosim $(abspath $(RTL)) < /dev/null
 	mv build/logic/.so $@
 
+bench/convert_codes.inc: python/sherot/stimulus.py
+	$(PYTHON) -m sherot.stimulus > $@
+
+convert: logic
+	signoff sim signoff/sherot.toml convert --corner tt
+	$(PYTHON) -m sherot.plot build/signoff/sherot.sim.convert/spec/convert/tt/samples.txt doc/convert_tt.png
+
+test: logic
+	python3 -m pytest -q
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all logic clean
+.PHONY: all logic convert test clean

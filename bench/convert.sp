@@ -3,12 +3,15 @@ sherot convert: 128-sample coded sine through the whole converter, rotation acti
 .include whole.inc
 .include convert_codes.inc
 
-* power over the 128 samples
-.meas tran p_analog_uw avg par('-1e6*v(vdda)*i(vdda)') from=750n to=32750n
-
 .control
 save outp outn vdda vdda#branch
-tran 0.5n 32.75u
+tran 5n 32.75u
+
+* power over the 128 samples
+let supply_power = -v(vdda)*i(vdda)
+meas tran supply_average avg supply_power from=750n to=32750n
+let p_analog_uw = 1e6*supply_average
+print p_analog_uw
 
 * settled samples, 240 ns after each rising edge that applies one
 let difference = v(outp) - v(outn)
@@ -27,6 +30,6 @@ let time = tran1.sample_time
 let value = tran1.sample_value
 setscale time
 wrdata samples.txt value
-rusage cputime
+rusage time
 .endc
 .end

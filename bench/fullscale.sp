@@ -6,15 +6,15 @@ sherot fullscale: output current at code 0 and at code 511
 * current into the outp load
 .probe i(xload,2)
 .save i(xload:outp)
-.tran 0.5n 2.25u
-
-* settled ends of the code 0 and code 511 periods
-.meas tran i_zero find i(xload:outp) at=1490n
-.meas tran i_full find i(xload:outp) at=2240n
-.meas tran ifs_ua param='1e6*(i_full - i_zero)*512/511'
 
 .control
-run
-rusage cputime
+tran 5n 2.25u
+
+* settled ends of the code 0 and code 511 periods
+meas tran i_zero find i(xload:outp) at=1490n
+meas tran i_full find i(xload:outp) at=2240n
+let ifs_ua = 1e6*(i_full - i_zero)*512/511
+print ifs_ua
+rusage time
 .endc
 .end

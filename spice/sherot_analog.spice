@@ -54,4 +54,40 @@ xcore vdda vbp vbpc outp outn
 + gp_mid0 gp_mid1 gp_mid2 gp_mid3 gp_mid4 gp_mid5 gp_mid6
 + gn_mid0 gn_mid1 gn_mid2 gn_mid3 gn_mid4 gn_mid5 gn_mid6 sherot_core
 xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
+
+* wire loads, driver row to switch row, 100 um
+cw_gp_top0 gp_top0 vssa 10f
+cw_gn_top0 gn_top0 vssa 10f
+cw_gp_top1 gp_top1 vssa 10f
+cw_gn_top1 gn_top1 vssa 10f
+cw_gp_top2 gp_top2 vssa 10f
+cw_gn_top2 gn_top2 vssa 10f
+cw_gp_top3 gp_top3 vssa 10f
+cw_gn_top3 gn_top3 vssa 10f
+cw_gp_top4 gp_top4 vssa 10f
+cw_gn_top4 gn_top4 vssa 10f
+cw_gp_top5 gp_top5 vssa 10f
+cw_gn_top5 gn_top5 vssa 10f
+cw_gp_top6 gp_top6 vssa 10f
+cw_gn_top6 gn_top6 vssa 10f
+cw_gp_mid0 gp_mid0 vssa 10f
+cw_gn_mid0 gn_mid0 vssa 10f
+cw_gp_mid1 gp_mid1 vssa 10f
+cw_gn_mid1 gn_mid1 vssa 10f
+cw_gp_mid2 gp_mid2 vssa 10f
+cw_gn_mid2 gn_mid2 vssa 10f
+cw_gp_mid3 gp_mid3 vssa 10f
+cw_gn_mid3 gn_mid3 vssa 10f
+cw_gp_mid4 gp_mid4 vssa 10f
+cw_gn_mid4 gn_mid4 vssa 10f
+cw_gp_mid5 gp_mid5 vssa 10f
+cw_gn_mid5 gn_mid5 vssa 10f
+cw_gp_mid6 gp_mid6 vssa 10f
+cw_gn_mid6 gn_mid6 vssa 10f
+cw_gp_lsb0 gp_lsb0 vssa 10f
+cw_gn_lsb0 gn_lsb0 vssa 10f
+cw_gp_lsb1 gp_lsb1 vssa 10f
+cw_gn_lsb1 gn_lsb1 vssa 10f
+cw_gp_lsb2 gp_lsb2 vssa 10f
+cw_gn_lsb2 gn_lsb2 vssa 10f
 .ends sherot_analog

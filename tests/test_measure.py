@@ -70,11 +70,26 @@ def test_inl_reads_bow(tmp_path):
     assert measure.inl(path) == pytest.approx(0.3, abs=0.02)
 
 
-def test_inl_refuses_a_skipped_code(tmp_path):
-    codes = [*range(100), *range(101, 513)]
-    path = write(tmp_path / "transfer.txt", [(code, LSB_VOLTS * code) for code in codes])
-    with pytest.raises(record.RecordError, match="not 0 to 511 in order"):
+def test_inl_reads_gray_order(tmp_path):
+    codes = np.arange(512)
+    values = LSB_VOLTS * (codes + 0.3 * 4 * codes / 511 * (1 - codes / 511))
+    order = codes ^ (codes >> 1)
+    path = write(tmp_path / "transfer.txt", [(code, values[code]) for code in order])
+    assert measure.inl(path) == pytest.approx(0.3, abs=0.02)
+
+
+def test_inl_refuses_a_repeated_code(tmp_path):
+    codes = [*range(100), 100, *range(101, 511)]
+    codes[100] = 99
+    path = write(tmp_path / "transfer.txt", [(code, LSB_VOLTS * code) for code in codes[:511]] + [(511, LSB_VOLTS * 511)])
+    with pytest.raises(record.RecordError, match="each once"):
         measure.inl(path)
+
+
+def test_inl_refuses_a_fractional_code(tmp_path):
+    rows = [(code + 0.4 * (code == 7), LSB_VOLTS * code) for code in range(512)]
+    with pytest.raises(record.RecordError, match="each once"):
+        measure.inl(write(tmp_path / "transfer.txt", rows))
 
 
 def test_unknown_figure_is_a_usage_error(tmp_path):

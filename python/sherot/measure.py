@@ -2,7 +2,7 @@
 
 usage: python3 -m sherot.measure fit|inl RECORD
 fit: RECORD holds the 128 settled samples of the coded sine (time, v(outp) - v(outn)); prints max_error_lsb.
-inl: RECORD holds all 512 codes' outputs (code, v(outp) - v(outn)); prints inl_lsb.
+inl: RECORD holds the outputs of all 512 codes, each once, in any order (code, v(outp) - v(outn)); prints inl_lsb.
 """
 
 import sys
@@ -20,9 +20,11 @@ def fitted_error(path):
 
 def inl(path):
     table = record.read_columns(path, CODES)
-    if [int(round(code)) for code, _ in table] != list(range(CODES)):
-        raise record.RecordError(f"{path}: the codes are not 0 to {CODES - 1} in order")
-    return abs(linearity.worst(linearity.endpoint_inl([value for _, value in table])))
+    codes = [round(code) for code, _ in table]
+    if sorted(codes) != list(range(CODES)) or any(abs(code - exact) > 1e-3 for code, (exact, _) in zip(codes, table)):
+        raise record.RecordError(f"{path}: the codes are not 0 to {CODES - 1}, each once")
+    values = dict(zip(codes, (value for _, value in table)))
+    return abs(linearity.worst(linearity.endpoint_inl([values[code] for code in range(CODES)])))
 
 
 FIGURES = {"fit": ("max_error_lsb", fitted_error), "inl": ("inl_lsb", inl)}
