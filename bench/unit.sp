@@ -26,6 +26,7 @@ rlow 0 low 1k
 op
 let finger_ua = 1e6 * i(xload:outp)
 print finger_ua
+rusage time
 .endc
 
 .end

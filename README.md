@@ -24,7 +24,41 @@ outp, outn --> sherot_load (2 x 4 kOhm rppd to vssa) --> next stage (1 pF each, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/sherot.toml` on the schematic (transistors with estimated
+wire loads, no layout extracted yet), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Rows not built yet are listed in signoff/pending.
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | CONV_TT | CONV_SLOW | CONV_FAST |
+| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | FS_TT | FS_SLOW | FS_FAST |
+| linearity | linearity.inl_lsb | at most 0.25 LSB | LIN_TT | LIN_SLOW | LIN_FAST |
+| settling | settling.error_lsb | at most 0.5 LSB | SET_TT | SET_SLOW | SET_FAST |
+| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | PWR_TT | PWR_SLOW | PWR_FAST |
+| headroom (own row) | settling.headroom_mv | at least 0 mV | HR_TT | HR_SLOW | HR_FAST |
+| crossing (own row) | driver.crossing_v | at most 0.15 V | CR_TT | CR_SLOW | CR_FAST |
+| (printed) | driver.node_dv_mv | 50 mV budget | DV_TT | DV_SLOW | DV_FAST |
+| finger_sigma_tt, finger_sigma_slow (stretch) | unit.finger_ua, sigma/mean of 30 samples | at most 1.0% (tt), 1.2% (slow) | SIG_TT | SIG_SLOW | |
+
+The power at slow and fast is printed by the same bench. The limit applies at tt alone. The finger's mismatch
+includes the kit's threshold, mobility, width and length terms, and the reference's own mismatch through the
+bias. The spurs, agreement, logic and flow rows wait for the real-number model, the Icarus bench and the routed
+logic.
+
+The CPU time of each bench run, in seconds of ngspice analysis on one thread (same run):
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| convert | CPU_CONV_TT | CPU_CONV_SLOW | CPU_CONV_FAST |
+| linearity | CPU_LIN_TT | CPU_LIN_SLOW | CPU_LIN_FAST |
+| fullscale | CPU_FS_TT | CPU_FS_SLOW | CPU_FS_FAST |
+| settling | CPU_SET_TT | CPU_SET_SLOW | CPU_SET_FAST |
+| driver | CPU_DRV_TT | CPU_DRV_SLOW | CPU_DRV_FAST |
+| unit (one sample) | CPU_UNIT_TT | CPU_UNIT_SLOW | |
+
+![Settled samples of the convert bench at tt](doc/convert_tt.png)
+
+The plot is made by `make convert` from the convert bench at tt (schematic).
 
 ## Running
 
@@ -43,7 +77,7 @@ The tests run the Python tests, then `signoff run` on every configuration in sig
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: runs the benches at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| `signoff` | the project's sign-off, which this project needs: runs the benches at every corner and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every transistor bench, with the kit's PSP models through OSDI |
 | Verilator | the logic, compiled by ngspice's vlnggen for d_cosim |
 | Python 3.11 with NumPy and pytest | measurement code (python/sherot) and its tests; matplotlib for the plot of `make convert` |
@@ -60,3 +94,30 @@ The tests run the Python tests, then `signoff run` on every configuration in sig
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults/ |
 | signoff/ | sherot.toml, the locked limits sherot.limits.toml, and the open items in pending |
 | doc/ | design review table and notes on design failures |
+
+## Benches
+
+The benches are plain ngspice decks in bench/. The whole-circuit benches (convert, fullscale and settling)
+include bench/whole.inc, which places the analog top, the logic in d_cosim, the load and the 1 pF next-stage
+capacitors (kit cap_cmim). The load is placed beside the analog top rather than inside it, so that a bench can
+read the current into the outp load with ngspice's `.probe`. The logic drives the latch inputs through dac
+bridges with 0.2 ns edges, 0.5 ns after each falling clock edge at every corner, and 2 kOhm in series. The clock
+reaches the IP through 50 Ohm with 0.2 ns edges, and the code pins through 50 Ohm with 1 ns edges.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| convert | 128 samples of round(255.5 + 255.5 sin(2 pi 7 k / 128)), rotation active, each sample read 240 ns after the rising edge that applies it | max_error_lsb (post script python/sherot/measure.py), p_analog_uw (vdda power over the 128 periods) |
+| fullscale | code 0, then 511, three periods each | ifs_ua = (I(outp) at 511 - I(outp) at 0) x 512/511 |
+| settling | steps 0 to 511 and 511 to 0 | error_lsb 100 ns after each rising edge, headroom_mv (least Vsd - Vdsat of top unit 0's source and cascode over both steps) |
+| linearity | all 512 codes at rotation zero as a DC sweep in Gray order, latches held transparent, select lines driven through 2 kOhm | inl_lsb (differential, endpoint) |
+| driver | one latch, driver and top unit 0 of the core, both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of the unit's source node) |
+| unit | middle unit 0 steered alone to outp | finger_ua, for the 30-sample mismatch rows |
+
+The stimulus of the convert bench, bench/convert_codes.inc, is generated by `make bench/convert_codes.inc`
+(python/sherot/stimulus.py) and committed.
+
+## Open items
+
+signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, each
+with its reason, and CI prints it. Design failures met so far, with their causes and fixes, are in
+doc/failures/. The design review table is doc/design_review.rst.
