@@ -2,10 +2,6 @@ sherot linearity: every code at rotation zero, latches held transparent
 .param vdd=1.2 vddd=1.2
 .include ../spice/sherot_analog.spice
 
-* Each code moves a switch gate by the full supply, and Newton from the last point fails there, so every
-* point ends in gmin stepping. noopiter skips the operating point's own Newton pass before it.
-.options noopiter
-
 * supplies, reference, clock held high
 vdda vdda 0 {vdd}
 iref iref 0 2u

@@ -1,0 +1,90 @@
+"""The linearity sweep, run as parallel pieces of its Gray-order index range.
+
+usage: python3 -m sherot.sweep DECK PIECES
+Run from the project root by the sign-off tool, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.
+Every piece is one ngspice process on one thread. Prints inl_lsb and the summed analysis time.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, record, stimulus
+
+CODES = stimulus.FULL_CODE + 1
+SWEEP = re.compile(r"(?m)^dc vindex 0 511 1$")
+DEFAULTS = re.compile(r"(?m)^\.param vdd=\S+ vddd=\S+$")
+FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|cannot open", re.I)
+
+
+def pieces(count):
+    """Contiguous index ranges that cover 0 to 511 once."""
+    if not 1 <= count <= CODES:
+        raise ValueError(f"pieces must be 1 to {CODES}, not {count}")
+    edges = [round(CODES * part / count) for part in range(count + 1)]
+    return [(edges[part], edges[part + 1] - 1) for part in range(count)]
+
+
+def piece_deck(template, root, first, last, header, netlist):
+    title, body = template.split("\n", 1)
+    if len(SWEEP.findall(body)) != 1 or len(DEFAULTS.findall(body)) != 1:
+        raise ValueError("the deck must hold one 'dc vindex 0 511 1' line and one '.param vdd= vddd=' line")
+    body = DEFAULTS.sub("", body).replace("../spice/", f"{root}/spice/")
+    body = SWEEP.sub(f"dc vindex {first} {last} 1", body)
+    body = body.replace(".end\n", f'.include "{header}"\n.include "{netlist}"\n.end\n')
+    return f"{title} (indices {first} to {last})\n{body}"
+
+
+def failure(log):
+    found = FAILURE.search(log)
+    return found[0].strip() if found else ""
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print(__doc__.strip().split("\n")[2], file=sys.stderr)
+        return 2
+    deck, count = Path(arguments[0]), int(arguments[1])
+    folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
+    runs = []
+    for number, (first, last) in enumerate(pieces(count)):
+        place = folder / f"piece{number}"
+        place.mkdir(exist_ok=True)
+        (place / "run.sp").write_text(piece_deck(deck.read_text(), root, first, last,
+                                                 os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+        log = open(place / "run.log", "w")
+        runs.append((place, first, last, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)))
+
+    rows, seconds, failed = [], 0.0, []
+    for place, first, last, log, process in runs:
+        process.wait()
+        log.close()
+        text = (place / "run.log").read_text(errors="replace")
+        if process.returncode or failure(text):
+            failed.append(f"{place.name}: exit {process.returncode}, {failure(text) or 'no message'}")
+            continue
+        try:
+            rows += record.read_columns(place / "transfer.txt", last - first + 1)
+        except record.RecordError as error:
+            failed.append(str(error))
+        seconds += sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text))
+    if failed:
+        print("error: " + "; ".join(failed), file=sys.stderr)
+        return 1
+
+    merged = folder / "transfer.txt"
+    merged.write_text("".join(f" {code:.10e} {value:.10e}\n" for code, value in rows))
+    try:
+        inl = measure.inl(merged)
+    except (record.RecordError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"analysis_seconds = {seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
