@@ -30,31 +30,36 @@ wire loads, no layout extracted yet), at the corners of the locked limits: tt (1
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | CONV_TT | CONV_SLOW | CONV_FAST |
-| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | FS_TT | FS_SLOW | FS_FAST |
-| linearity | linearity.inl_lsb | at most 0.25 LSB | LIN_TT | LIN_SLOW | LIN_FAST |
-| settling | settling.error_lsb | at most 0.5 LSB | SET_TT | SET_SLOW | SET_FAST |
-| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | PWR_TT | PWR_SLOW | PWR_FAST |
-| headroom (own row) | settling.headroom_mv | at least 0 mV | HR_TT | HR_SLOW | HR_FAST |
-| crossing (own row) | driver.crossing_v | at most 0.15 V | CR_TT | CR_SLOW | CR_FAST |
-| (printed) | driver.node_dv_mv | 50 mV budget | DV_TT | DV_SLOW | DV_FAST |
-| finger_sigma_tt, finger_sigma_slow (stretch) | unit.finger_ua, sigma/mean of 30 samples | at most 1.0% (tt), 1.2% (slow) | SIG_TT | SIG_SLOW | |
+| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.032 LSB | 0.030 LSB | 0.037 LSB |
+| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 63.99 uA | 63.99 uA | 63.96 uA |
+| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.057 LSB | not measured (see below) | 0.066 LSB |
+| settling | settling.error_lsb | at most 0.5 LSB | 0.0001 LSB | 0.0001 LSB | 0.0005 LSB |
+| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 85.1 uW | 76.1 uW | 95.0 uW |
+| headroom (own row) | settling.headroom_mv | at least 0 mV | 78 mV | 60 mV | 92 mV |
+| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.073 V | 0.059 V | 0.081 V |
+| (printed) | driver.node_dv_mv | 50 mV budget | 18.2 mV | 15.2 mV | 22.1 mV |
+| finger_sigma_tt, finger_sigma_slow (stretch) | unit.finger_ua, sigma/mean of 30 samples | at most 1.0% (tt), 1.2% (slow) | 0.69% (30 samples) | 0.80% (30 samples) | |
 
 The power at slow and fast is printed by the same bench. The limit applies at tt alone. The finger's mismatch
 includes the kit's threshold, mobility, width and length terms, and the reference's own mismatch through the
 bias. The spurs, agreement, logic and flow rows wait for the real-number model, the Icarus bench and the routed
 logic.
 
-The CPU time of each bench run, in seconds of ngspice analysis on one thread (same run):
+The CPU time of each bench run, in seconds of ngspice analysis on one thread (same run, with up to 15
+ngspice processes sharing 8 cores):
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| convert | CPU_CONV_TT | CPU_CONV_SLOW | CPU_CONV_FAST |
-| linearity | CPU_LIN_TT | CPU_LIN_SLOW | CPU_LIN_FAST |
-| fullscale | CPU_FS_TT | CPU_FS_SLOW | CPU_FS_FAST |
-| settling | CPU_SET_TT | CPU_SET_SLOW | CPU_SET_FAST |
-| driver | CPU_DRV_TT | CPU_DRV_SLOW | CPU_DRV_FAST |
-| unit (one sample) | CPU_UNIT_TT | CPU_UNIT_SLOW | |
+| convert | 1513 | 1666 | 1571 |
+| linearity (sum of four pieces) | 1478 | over 60 minutes of wall time | 2989 |
+| fullscale | 87 | 99 | 94 |
+| settling | 148 | 163 | 133 |
+| driver | 29 | 31 | 30 |
+| unit (one sample) | 1 | 1 | |
+
+The linearity sweep at slow did not finish within its 60-minute limit in that run (three of its four pieces
+had finished after 58 minutes), so its figure is missing there. Its limit is now 90 minutes. The CI run took
+about an hour on 8 cores, twice the 30-minute aim, most of it in the linearity sweep at slow.
 
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
