@@ -11,9 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, record, stimulus
+from . import measure, record
 
-CODES = stimulus.FULL_CODE + 1
+CODES = measure.CODES
 SWEEP = re.compile(r"(?m)^dc vindex 0 511 1$")
 DEFAULTS = re.compile(r"(?m)^\.param vdd=\S+ vddd=\S+$")
 FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|cannot open", re.I)
@@ -48,11 +48,11 @@ def main(arguments):
         return 2
     deck, count = Path(arguments[0]), int(arguments[1])
     folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
-    runs = []
+    template, runs = deck.read_text(), []
     for number, (first, last) in enumerate(pieces(count)):
         place = folder / f"piece{number}"
         place.mkdir(exist_ok=True)
-        (place / "run.sp").write_text(piece_deck(deck.read_text(), root, first, last,
+        (place / "run.sp").write_text(piece_deck(template, root, first, last,
                                                  os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
         log = open(place / "run.log", "w")
         runs.append((place, first, last, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)))
