@@ -24,7 +24,8 @@ outp, outn --> sherot_load (2 x 4 kOhm rppd to vssa) --> next stage (1 pF each, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sherot.toml` on the schematic (transistors with estimated
+Every figure below comes from `signoff run signoff/sherot.toml` in the .ci/run of commit dbac5d1 on a clean clone, on
+the schematic (transistors with estimated
 wire loads, no layout extracted yet), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Rows not built yet are listed in signoff/pending.
 
