@@ -19,6 +19,9 @@ $(LOGIC_LIB): $(RTL)
 bench/convert_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus > $@
 
+bench/linearity_codes.inc: python/sherot/staircase.py
+	$(PYTHON) -m sherot.staircase > $@
+
 convert: logic
 	signoff sim signoff/sherot.toml convert --corner tt
 	$(PYTHON) -m sherot.plot build/signoff/sherot.sim.convert/spec/convert/tt/samples.txt doc/convert_tt.png

@@ -1,4 +1,4 @@
-sherot linearity: every code at rotation zero, latches held transparent
+sherot linearity: every code at rotation zero, latches held transparent, each code held until settled
 .param vdd=1.2 vddd=1.2
 .include ../spice/sherot_analog.spice
 
@@ -8,20 +8,8 @@ iref iref 0 2u
 vclk clock_source 0 {vdd}
 rclk clock_source clk 50
 
-* code bits: the sweep runs through the codes in Gray order, so one bit moves at each step
-* and the operating point follows with fewer restarts; 0.25 keeps floor off the integer edges
-.func gray_bit(index, weight) {floor((index + 0.25 + weight)/(2*weight)) - 2*floor((index + 0.25 + weight)/(4*weight))}
-vindex index 0 0
-bbit0 bit0 0 v={vddd}*gray_bit(v(index), 1)
-bbit1 bit1 0 v={vddd}*gray_bit(v(index), 2)
-bbit2 bit2 0 v={vddd}*gray_bit(v(index), 4)
-bbit3 bit3 0 v={vddd}*gray_bit(v(index), 8)
-bbit4 bit4 0 v={vddd}*gray_bit(v(index), 16)
-bbit5 bit5 0 v={vddd}*gray_bit(v(index), 32)
-bbit6 bit6 0 v={vddd}*gray_bit(v(index), 64)
-bbit7 bit7 0 v={vddd}*gray_bit(v(index), 128)
-bbit8 bit8 0 v={vddd}*gray_bit(v(index), 256)
-bcode code 0 v=(1*v(bit0) + 2*v(bit1) + 4*v(bit2) + 8*v(bit3) + 16*v(bit4) + 32*v(bit5) + 64*v(bit6) + 128*v(bit7) + 256*v(bit8))/{vddd}
+* code bits, gray order, each held until settled (python3 -m sherot.staircase)
+.include linearity_codes.inc
 
 * selection at rotation zero, each line through a cell's drive
 rsel_top0 bit6 sel_top0 2k
@@ -52,15 +40,10 @@ xnext_p outp 0 cap_cmim w=25.8u l=25.8u
 xnext_n outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
-save outp outn code
-dc vindex 0 511 1
-let code_value = v(code)
+save outp outn
+tran 2n 30675n
 let difference = v(outp) - v(outn)
-setplot new
-let code = dc1.code_value
-let value = dc1.difference
-setscale code
-wrdata transfer.txt value
+wrdata wave.txt difference
 rusage time
 .endc
 .end

@@ -1,34 +1,51 @@
 import pytest
 
-from sherot import sweep
+from sherot import record, staircase, sweep
 
 TEMPLATE = """sherot linearity: test
 .param vdd=1.2 vddd=1.2
 .include ../spice/sherot_analog.spice
+.include linearity_codes.inc
 .control
-dc vindex 0 511 1
+tran 2n 30675n
 .endc
 .end
 """
 
 
 def test_pieces_cover_every_index_once():
-    for count in (1, 3, 4, 7):
+    for count in (1, 3, 4, 8):
         indices = [index for first, last in sweep.pieces(count) for index in range(first, last + 1)]
         assert indices == list(range(512))
 
 
-def test_piece_deck_narrows_the_sweep_and_takes_the_corner():
+def test_piece_deck_stops_after_its_own_last_sample_and_takes_the_corner():
     deck = sweep.piece_deck(TEMPLATE, "/root", 128, 255, "/run/header.spice", "/run/cells.spice")
-    assert "dc vindex 128 255 1" in deck and "0 511" not in deck
+    stop = staircase.schedule(128, 255)[-1][1] + sweep.TAIL
+    assert f"tran 2n {stop * 1e9:.3f}n" in deck and "30675n" not in deck
     assert ".param vdd=" not in deck
     assert ".include /root/spice/sherot_analog.spice" in deck
     assert deck.index('.include "/run/header.spice"') < deck.index("\n.end\n")
 
 
-def test_piece_deck_refuses_a_deck_without_the_sweep():
-    with pytest.raises(ValueError, match="dc vindex"):
-        sweep.piece_deck(TEMPLATE.replace("dc vindex 0 511 1", "op"), "/root", 0, 511, "h", "n")
+def test_piece_deck_refuses_a_deck_without_its_run_or_codes():
+    with pytest.raises(ValueError, match="tran STEP STOP"):
+        sweep.piece_deck(TEMPLATE.replace("tran 2n 30675n", "op"), "/root", 0, 511, "h", "n")
+    with pytest.raises(ValueError, match="linearity_codes.inc"):
+        sweep.piece_deck(TEMPLATE.replace(".include linearity_codes.inc\n", ""), "/root", 0, 511, "h", "n")
+
+
+def test_piece_rows_fail_on_a_truncated_wave(tmp_path):
+    rows = staircase.schedule(0, 3)
+    times = [0.0] + [when for _, when in rows]
+    (tmp_path / "wave.txt").write_text("".join(f" {time:.6e} {0.1 * number:.6e}\n" for number, time in enumerate(times)))
+    assert [code for code, _ in sweep.piece_rows(tmp_path, 0, 3)] == [0, 1, 3, 2]
+    (tmp_path / "wave.txt").write_text("".join(f" {time:.6e} 0.1\n" for time in times[:-1]))
+    with pytest.raises(record.RecordError, match="no time point"):
+        sweep.piece_rows(tmp_path, 0, 3)
+    (tmp_path / "wave.txt").write_text(" 0 0.1\n 1e-9 nan\n")
+    with pytest.raises(record.RecordError, match="finite"):
+        sweep.piece_rows(tmp_path, 0, 3)
 
 
 def test_failure_reads_ngspice_errors():

@@ -1,12 +1,27 @@
 Linearity sweep over its time limit
 ===================================
 
-The first linearity bench swept the 512 codes in binary order and took 20 minutes for 147 codes, because every
-point fell back to gmin stepping. A run of the core alone with ideal gate drives showed the same, 16 of 16 points,
-while a latch and driver alone converged at every point: a switch gate that moves by the full supply between
-two points takes Newton out of reach of the last solution in the PSP models. A transient with the codes held
-20 ns each cost 4.2 s a code against 1.6 s for the sweep at tt, so the sweep was kept, in Gray order so that one
-bit moves at each point. It still took 14 to 16 minutes at tt and ran past 30 minutes at the slow and fast
-corners, and past 57 minutes at slow with ``.options noopiter``, which was then dropped. The sweep now runs as
-four ngspice processes over four quarters of the Gray index range (python/sherot/sweep.py), each on one thread,
-and their records are joined before the INL is computed.
+Cause
+-----
+
+The first linearity bench solved each of the 512 codes as a DC operating point, in a ``.dc`` sweep. A switch
+gate that moves by the full supply between two points takes Newton out of reach of the last solution in the
+PSP models, so most points fell back to gmin stepping. A core alone with ideal gate sources needed gmin
+stepping at every step at tt and slow, and none when the same gate step was split into 100 steps. At tt the
+sweep cost 1478 CPU-seconds, at fast 2989, and at slow 6 to 21 s a point (hand runs over Gray indices 0 to 31
+and 256 to 287), so the slow run did not finish within 60 and then 90 minutes in CI, although it ran as four
+processes.
+
+Tried and dropped (hand runs, 32 codes at slow): ``itl2`` up to 500, ``gmin``, ``gminfactor``, ``abstol``,
+``vntol``, KLU, ``noopiter`` and an ``optran`` fallback; none removed the gmin stepping. ``rshunt`` of 10 GOhm
+removed it at tt, but moved the output by up to 0.81 mV (1.6 LSB), so it is not used.
+
+Fix
+---
+
+The bench now holds each code, in Gray order, until the output settles, in one transient with the latches
+held transparent, and samples the output at the close of each hold (python/sherot/staircase.py). A hold is
+55 ns, plus 5 ns for each bit position of the bit that moved. Over Gray indices 0 to 31 the samples agree with
+the DC operating points within 2.6 uV at tt, 2.9 uV at slow and 4.9 uV at fast, under 0.01 LSB (hand runs,
+schematic); with 40 ns holds the error was 16 uV. The cost is about 3 to 5 CPU-seconds a code at every corner,
+and the sweep runs as eight processes.

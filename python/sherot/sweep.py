@@ -2,21 +2,26 @@
 
 usage: python3 -m sherot.sweep DECK PIECES
 Run from the project root by the sign-off tool, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.
-Every piece is one ngspice process on one thread. Prints inl_lsb and the summed analysis time.
+Every piece is one ngspice process on one thread, holding each code of its range until it settles
+(sherot.staircase). Prints inl_lsb and the summed analysis time.
 """
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, record
+from . import measure, record, staircase
 
 CODES = measure.CODES
-SWEEP = re.compile(r"(?m)^dc vindex 0 511 1$")
+CODE_FILE = "linearity_codes.inc"
+RUN = re.compile(r"(?m)^tran (\S+) (\S+)$")
+INCLUDE = re.compile(rf"(?m)^\.include {re.escape(CODE_FILE)}$")
 DEFAULTS = re.compile(r"(?m)^\.param vdd=\S+ vddd=\S+$")
 FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|cannot open", re.I)
+TAIL = 5e-9
 
 
 def pieces(count):
@@ -28,13 +33,45 @@ def pieces(count):
 
 
 def piece_deck(template, root, first, last, header, netlist):
+    """The deck of one piece; its code file is written beside it."""
     title, body = template.split("\n", 1)
-    if len(SWEEP.findall(body)) != 1 or len(DEFAULTS.findall(body)) != 1:
-        raise ValueError("the deck must hold one 'dc vindex 0 511 1' line and one '.param vdd= vddd=' line")
+    if len(RUN.findall(body)) != 1 or len(INCLUDE.findall(body)) != 1 or len(DEFAULTS.findall(body)) != 1:
+        raise ValueError(f"the deck must hold one 'tran STEP STOP' line, one '.include {CODE_FILE}' line "
+                         "and one '.param vdd= vddd=' line")
+    stop = staircase.schedule(first, last)[-1][1] + TAIL
     body = DEFAULTS.sub("", body).replace("../spice/", f"{root}/spice/")
-    body = SWEEP.sub(f"dc vindex {first} {last} 1", body)
+    body = RUN.sub(lambda found: f"tran {found[1]} {stop * 1e9:.3f}n", body)
     body = body.replace(".end\n", f'.include "{header}"\n.include "{netlist}"\n.end\n')
     return f"{title} (indices {first} to {last})\n{body}"
+
+
+def read_wave(path):
+    """Time and value columns of a wrdata record."""
+    path = Path(path)
+    if not path.is_file():
+        raise record.RecordError(f"{path}: no such record")
+    times, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = (float(word) for word in words)
+        except ValueError:
+            raise record.RecordError(f"{path}:{number}: expected two numbers, found {line.strip()!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)) or (times and time < times[-1]):
+            raise record.RecordError(f"{path}:{number}: not a finite, rising time point in {line.strip()!r}")
+        times.append(time)
+        values.append(value)
+    return times, values
+
+
+def piece_rows(place, first, last):
+    times, values = read_wave(place / "wave.txt")
+    try:
+        return staircase.samples(times, values, staircase.schedule(first, last))
+    except ValueError as error:
+        raise record.RecordError(f"{place / 'wave.txt'}: {error}") from None
 
 
 def failure(log):
@@ -52,6 +89,7 @@ def main(arguments):
     for number, (first, last) in enumerate(pieces(count)):
         place = folder / f"piece{number}"
         place.mkdir(exist_ok=True)
+        (place / CODE_FILE).write_text("\n".join(staircase.sources(first, last)) + "\n")
         (place / "run.sp").write_text(piece_deck(template, root, first, last,
                                                  os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
         log = open(place / "run.log", "w")
@@ -66,7 +104,7 @@ def main(arguments):
             failed.append(f"{place.name}: exit {process.returncode}, {failure(text) or 'no message'}")
             continue
         try:
-            rows += record.read_columns(place / "transfer.txt", last - first + 1)
+            rows += piece_rows(place, first, last)
         except record.RecordError as error:
             failed.append(str(error))
         seconds += sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text))
@@ -75,7 +113,7 @@ def main(arguments):
         return 1
 
     merged = folder / "transfer.txt"
-    merged.write_text("".join(f" {code:.10e} {value:.10e}\n" for code, value in rows))
+    merged.write_text("".join(f" {code:d} {value:.10e}\n" for code, value in rows))
     try:
         inl = measure.inl(merged)
     except (record.RecordError, ValueError) as error:
