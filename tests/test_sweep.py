@@ -52,3 +52,32 @@ def test_failure_reads_ngspice_errors():
     assert sweep.failure("Doing analysis\nError: no such vector v(x)\n")
     assert sweep.failure("doAnalyses: TRAN:  Timestep too small")
     assert not sweep.failure("Note: Dynamic gmin stepping completed\nTotal analysis time (seconds) = 3.2")
+
+
+class Finished:
+    def __init__(self, returncode=0):
+        self.returncode = returncode
+
+    def wait(self):
+        return self.returncode
+
+
+def stopped_run(place, first, last, codes_done, log):
+    rows = staircase.schedule(first, last)
+    times = [0.0] + [when for _, when in rows[:codes_done]] + [rows[codes_done - 1][1] + 3e-9]
+    (place / "wave.txt").write_text("".join(f" {time:.6e} 0.1\n" for time in times))
+    (place / "run.log").write_text(log)
+
+
+def test_a_stalled_piece_resumes_from_the_code_it_was_holding(tmp_path):
+    stopped_run(tmp_path, 448, 511, 60, "doAnalyses: TRAN:  Timestep too small; time = 3.57e-06\n"
+                "Total analysis time (seconds) = 10.5\n")
+    rows, seconds, resume_from, error = sweep.finish(tmp_path, 448, 511, Finished(), 0)
+    assert len(rows) == 60 and resume_from == 508 and error is None and seconds == 10.5
+
+
+def test_a_piece_that_stalls_too_often_or_fails_otherwise_is_an_error(tmp_path):
+    stopped_run(tmp_path, 448, 511, 60, "doAnalyses: TRAN:  Timestep too small\n")
+    assert sweep.finish(tmp_path, 448, 511, Finished(), sweep.RESUMES)[3]
+    stopped_run(tmp_path, 448, 511, 60, "Error: unknown subckt: sherot_core\n")
+    assert sweep.finish(tmp_path, 448, 511, Finished(1), 0)[3]

@@ -25,3 +25,14 @@ held transparent, and samples the output at the close of each hold (python/shero
 the DC operating points within 2.6 uV at tt, 2.9 uV at slow and 4.9 uV at fast, under 0.01 LSB (hand runs,
 schematic); with 40 ns holds the error was 16 uV. The cost is about 3 to 5 CPU-seconds a code at every corner,
 and the sweep runs as eight processes.
+
+Stall at the fast corner
+------------------------
+
+In the first CI run of the held codes, the piece of Gray indices 448 to 511 at fast stopped with 'timestep too
+small' at node iref, 4.6 ns into the step from code 262 to 258 (the 500 nA cell turning off); a hand run of
+the same deck stops at the same point. With 1 pF on iref, or with a 1 ns print step, the same piece runs
+through. The cause in the models was not found, and either change would only hide it at this one step, so
+neither is taken. The sweep instead resumes a stalled piece from the operating point of the code it was
+holding (at most three times a piece), prints each resume as a note and their count as resumes, and fails
+past that.

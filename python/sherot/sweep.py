@@ -3,7 +3,8 @@
 usage: python3 -m sherot.sweep DECK PIECES
 Run from the project root by the sign-off tool, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.
 Every piece is one ngspice process on one thread, holding each code of its range until it settles
-(sherot.staircase). Prints inl_lsb and the summed analysis time.
+(sherot.staircase). A piece that stops with 'timestep too small' is resumed, at most RESUMES times, from the
+operating point of the code it was holding. Prints inl_lsb, the summed analysis time and the resumes.
 """
 
 import math
@@ -22,6 +23,8 @@ INCLUDE = re.compile(rf"(?m)^\.include {re.escape(CODE_FILE)}$")
 DEFAULTS = re.compile(r"(?m)^\.param vdd=\S+ vddd=\S+$")
 FAILURE = re.compile(r"(?m)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|cannot open", re.I)
 TAIL = 5e-9
+RESUMES = 3
+STALL = re.compile(r"timestep too small", re.I)
 
 
 def pieces(count):
@@ -66,10 +69,14 @@ def read_wave(path):
     return times, values
 
 
-def piece_rows(place, first, last):
+def piece_rows(place, first, last, partial=False):
+    """The samples of a piece; with partial, those that its waveform reaches, for a run that stopped early."""
     times, values = read_wave(place / "wave.txt")
+    rows = staircase.schedule(first, last)
+    if partial:
+        rows = [row for row in rows if times and row[1] <= times[-1]]
     try:
-        return staircase.samples(times, values, staircase.schedule(first, last))
+        return staircase.samples(times, values, rows) if rows else []
     except ValueError as error:
         raise record.RecordError(f"{place / 'wave.txt'}: {error}") from None
 
@@ -79,38 +86,61 @@ def failure(log):
     return found[0].strip() if found else ""
 
 
+def start(place, template, root, first, last):
+    place.mkdir(exist_ok=True)
+    (place / CODE_FILE).write_text("\n".join(staircase.sources(first, last)) + "\n")
+    (place / "run.sp").write_text(piece_deck(template, root, first, last,
+                                             os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    with open(place / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(place, first, last, process, resumes):
+    """(rows, seconds, resume_from or None, error or None) of one finished run."""
+    process.wait()
+    text = (place / "run.log").read_text(errors="replace")
+    seconds = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text))
+    problem = failure(text)
+    try:
+        if process.returncode == 0 and not problem:
+            return piece_rows(place, first, last), seconds, None, None
+        if STALL.search(problem) and resumes < RESUMES:
+            rows = piece_rows(place, first, last, partial=True)
+            return rows, seconds, first + len(rows), None
+    except record.RecordError as error:
+        return [], seconds, None, str(error)
+    return [], seconds, None, f"{place.name}: exit {process.returncode}, {problem or 'no message'}"
+
+
 def main(arguments):
     if len(arguments) != 2:
         print(__doc__.strip().split("\n")[2], file=sys.stderr)
         return 2
     deck, count = Path(arguments[0]), int(arguments[1])
     folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
-    template, runs = deck.read_text(), []
+    template = deck.read_text()
+    runs = []
     for number, (first, last) in enumerate(pieces(count)):
         place = folder / f"piece{number}"
-        place.mkdir(exist_ok=True)
-        (place / CODE_FILE).write_text("\n".join(staircase.sources(first, last)) + "\n")
-        (place / "run.sp").write_text(piece_deck(template, root, first, last,
-                                                 os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-        log = open(place / "run.log", "w")
-        runs.append((place, first, last, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)))
+        runs.append((place, first, last, 0, start(place, template, root, first, last)))
 
-    rows, seconds, failed = [], 0.0, []
-    for place, first, last, log, process in runs:
-        process.wait()
-        log.close()
-        text = (place / "run.log").read_text(errors="replace")
-        if process.returncode or failure(text):
-            failed.append(f"{place.name}: exit {process.returncode}, {failure(text) or 'no message'}")
-            continue
-        try:
-            rows += piece_rows(place, first, last)
-        except record.RecordError as error:
-            failed.append(str(error))
-        seconds += sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text))
+    rows, seconds, failed, resumed = [], 0.0, [], []
+    while runs:
+        place, first, last, resumes, process = runs.pop(0)
+        found, spent, resume_from, error = finish(place, first, last, process, resumes)
+        rows += found
+        seconds += spent
+        if error:
+            failed.append(error)
+        elif resume_from is not None:
+            resumed.append(f"{place.name} at index {resume_from}")
+            again = place.parent / f"{place.name.split('_')[0]}_resume{resumes + 1}"
+            runs.append((again, resume_from, last, resumes + 1, start(again, template, root, resume_from, last)))
     if failed:
         print("error: " + "; ".join(failed), file=sys.stderr)
         return 1
+    for note in resumed:
+        print(f"note: resumed after 'timestep too small': {note}")
 
     merged = folder / "transfer.txt"
     merged.write_text("".join(f" {code:d} {value:.10e}\n" for code, value in rows))
@@ -121,6 +151,7 @@ def main(arguments):
         return 1
     print(f"inl_lsb = {inl:.4f}")
     print(f"analysis_seconds = {seconds:.1f}")
+    print(f"resumes = {len(resumed)}")
     return 0
 
 

@@ -115,7 +115,7 @@ reaches the IP through 50 Ohm with 0.2 ns edges, and the code pins through 50 Oh
 | convert | 128 samples of round(255.5 + 255.5 sin(2 pi 7 k / 128)), rotation active, each sample read 240 ns after the rising edge that applies it | max_error_lsb (post script python/sherot/measure.py), p_analog_uw (vdda power over the 128 periods) |
 | fullscale | code 0, then 511, three periods each | ifs_ua = (I(outp) at 511 - I(outp) at 0) x 512/511 |
 | settling | steps 0 to 511 and 511 to 0 | error_lsb 100 ns after each rising edge, headroom_mv (least Vsd - Vdsat of top unit 0's source and cascode over both steps) |
-| linearity | all 512 codes at rotation zero in Gray order, latches held transparent, select lines driven through 2 kOhm; each code held until the output settles (55 ns, plus 5 ns for each bit position of the bit that moved) and sampled at the close of its hold; run as eight parallel pieces of the index range by python/sherot/sweep.py | inl_lsb (differential, endpoint) |
+| linearity | all 512 codes at rotation zero in Gray order, latches held transparent, select lines driven through 2 kOhm; each code held until the output settles (55 ns, plus 5 ns for each bit position of the bit that moved) and sampled at the close of its hold; run as eight parallel pieces of the index range by python/sherot/sweep.py, which resumes a piece that stops with 'timestep too small' from the operating point of the code it was holding | inl_lsb (differential, endpoint) |
 | driver | one latch, driver and top unit 0 of the core, both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of the unit's source node) |
 | unit | middle unit 0 steered alone to outp | finger_ua, for the 30-sample mismatch rows |
 
