@@ -24,7 +24,7 @@ outp, outn --> sherot_load (2 x 4 kOhm rppd to vssa) --> next stage (1 pF each, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sherot.toml` in the .ci/run of commit dbac5d1 on a clean clone, on
+Every figure below comes from `signoff run signoff/sherot.toml` in the .ci/run of commit 4985ffa on a clean clone, on
 the schematic (transistors with estimated
 wire loads, no layout extracted yet), at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Rows not built yet are listed in signoff/pending.
@@ -33,7 +33,7 @@ wire loads, no layout extracted yet), at the corners of the locked limits: tt (1
 |---|---|---|---|---|---|
 | conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.032 LSB | 0.030 LSB | 0.037 LSB |
 | full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 63.99 uA | 63.99 uA | 63.96 uA |
-| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.057 LSB | not measured (see below) | 0.066 LSB |
+| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.058 LSB | 0.054 LSB | 0.064 LSB |
 | settling | settling.error_lsb | at most 0.5 LSB | 0.0001 LSB | 0.0001 LSB | 0.0005 LSB |
 | power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 85.1 uW | 76.1 uW | 95.0 uW |
 | headroom (own row) | settling.headroom_mv | at least 0 mV | 78 mV | 60 mV | 92 mV |
@@ -46,21 +46,23 @@ includes the kit's threshold, mobility, width and length terms, and the referenc
 bias. The spurs, agreement, logic and flow rows wait for the real-number model, the Icarus bench and the routed
 logic.
 
-The CPU time of each bench run, in seconds of ngspice analysis on one thread (same run, with up to 15
-ngspice processes sharing 8 cores):
+The time of each bench run, as ngspice prints it (Total analysis time, in seconds, one thread a process), in
+the same run, where up to 30 ngspice processes shared the 8 cores, so the figures are wall times under that
+load rather than CPU times alone:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| convert | 1513 | 1666 | 1571 |
-| linearity (sum of four pieces) | 1478 | over 60 minutes of wall time | 2989 |
-| fullscale | 87 | 99 | 94 |
-| settling | 148 | 163 | 133 |
-| driver | 29 | 31 | 30 |
-| unit (one sample) | 1 | 1 | |
+| convert | 1906 | 2031 | 1953 |
+| linearity (sum of eight pieces) | 8146 | 9308 | 8223 (one piece resumed) |
+| fullscale | 147 | 174 | 164 |
+| settling | 247 | 283 | 291 |
+| driver | 68 | 77 | 81 |
+| unit (one sample) | 4 | 2 | |
 
-The linearity sweep at slow did not finish within its 60-minute limit in that run (three of its four pieces
-had finished after 58 minutes), so its figure is missing there. Its limit is now 90 minutes. The CI run took
-about an hour on 8 cores, twice the 30-minute aim, most of it in the linearity sweep at slow.
+Run alone, one linearity piece of 64 codes takes about 300 s at tt and 350 s at slow (hand runs). The spec
+check of that CI run took 2037 s and the whole .ci/run about 37 minutes on 8 cores, over the 30-minute aim;
+the convert runs end last, slowed by the linearity pieces that share the cores at the start. On a 2-core
+machine the same work would take well over an hour.
 
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
