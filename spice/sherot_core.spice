@@ -119,26 +119,6 @@ xmid6 vdda vbp vbpc source_mid6 sherot_core_finger
 xswitch_mid6_p outp gp_mid6 source_mid6 source_mid6 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.52 V source node at slow
 xswitch_mid6_n outn gn_mid6 source_mid6 source_mid6 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.52 V source node at slow
 
-* wire loads
-cw_vbp vbp vdda 50f $ trunk over all rows, 500 um
-cw_vbpc vbpc vdda 50f $ trunk over all rows, 500 um
-cw_outp outp vdda 20f $ switch row to load, 200 um
-cw_outn outn vdda 20f $ switch row to load, 200 um
-cw_source_top0 source_top0 vdda 12f $ eight rows to switch, 120 um
-cw_source_top1 source_top1 vdda 12f $ eight rows to switch, 120 um
-cw_source_top2 source_top2 vdda 12f $ eight rows to switch, 120 um
-cw_source_top3 source_top3 vdda 12f $ eight rows to switch, 120 um
-cw_source_top4 source_top4 vdda 12f $ eight rows to switch, 120 um
-cw_source_top5 source_top5 vdda 12f $ eight rows to switch, 120 um
-cw_source_top6 source_top6 vdda 12f $ eight rows to switch, 120 um
-cw_source_mid0 source_mid0 vdda 5f $ array centre to switch, 50 um
-cw_source_mid1 source_mid1 vdda 5f $ array centre to switch, 50 um
-cw_source_mid2 source_mid2 vdda 5f $ array centre to switch, 50 um
-cw_source_mid3 source_mid3 vdda 5f $ array centre to switch, 50 um
-cw_source_mid4 source_mid4 vdda 5f $ array centre to switch, 50 um
-cw_source_mid5 source_mid5 vdda 5f $ array centre to switch, 50 um
-cw_source_mid6 source_mid6 vdda 5f $ array centre to switch, 50 um
-
 .ends
 
 .subckt sherot_core_finger vdda vbp vbpc drain
