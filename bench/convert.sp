@@ -3,6 +3,10 @@ sherot convert: 128-sample coded sine through the whole converter, rotation acti
 .include whole.inc
 .include convert_codes.inc
 
+* The charge tolerance is loosened from its default, because the truncation error of tiny
+* device charges forced most time steps.
+.option chgtol=1e-12
+
 .control
 save outp outn vdda vdda#branch
 tran 5n 32.75u

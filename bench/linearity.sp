@@ -1,12 +1,17 @@
 sherot linearity: every code at rotation zero, latches held transparent, each code held until settled
 .param vdd=1.2 vddd=1.2
+.include ../spice/sherot_retiming.spice
 .include ../spice/sherot_analog.spice
 
-* supplies, reference, clock held high
+* supplies, clock held high
 vdda vdda 0 {vdd}
-iref iref 0 2u
 vclk clock_source 0 {vdd}
 rclk clock_source clk 50
+
+* bench reference: 2 uA with 100 Mohm of source impedance and 2 pF of pin
+iref iref 0 2u
+rref iref 0 100meg
+cref iref 0 2p
 
 * code bits, gray order, each held until settled (python3 -m sherot.staircase)
 .include linearity_codes.inc
@@ -38,6 +43,10 @@ xdut vdda 0 iref clk
 xload 0 outp outn sherot_load
 xnext_p outp 0 cap_cmim w=25.8u l=25.8u
 xnext_n outn 0 cap_cmim w=25.8u l=25.8u
+
+* The charge tolerance is loosened from its default, because the truncation error of tiny
+* device charges forced most time steps.
+.option chgtol=1e-12
 
 .control
 save outp outn

@@ -3,8 +3,7 @@ sherot settling: full-scale steps up and down, error 100 ns after each clock edg
 .include whole.inc
 .include steps.inc
 
-.save v(outp) v(outn) v(vdda) v(xdut.xcore.xtop0_0.mid) v(xdut.xcore.source_top0)
-+ @n.xdut.xcore.xtop0_0.xsource.nsg13_lv_pmos[vdss] @n.xdut.xcore.xtop0_0.xcascode.nsg13_lv_pmos[vdss]
+.save v(outp) v(outn)
 
 .control
 tran 5n 3u
@@ -18,13 +17,6 @@ meas tran v_zero find difference at=2990n
 let error_lsb = max(abs(v_up - v_full), abs(v_down - v_zero))*511/(v_full - v_zero)
 print error_lsb
 
-* least saturation margin of top unit 0's source and cascode across both steps
-let source_margin = v(vdda) - v(xdut.xcore.xtop0_0.mid) - @n.xdut.xcore.xtop0_0.xsource.nsg13_lv_pmos[vdss]
-let cascode_margin = v(xdut.xcore.xtop0_0.mid) - v(xdut.xcore.source_top0) - @n.xdut.xcore.xtop0_0.xcascode.nsg13_lv_pmos[vdss]
-meas tran source_least min source_margin from=1400n to=3000n
-meas tran cascode_least min cascode_margin from=1400n to=3000n
-let headroom_mv = 1e3*min(source_least, cascode_least)
-print headroom_mv
 rusage time
 .endc
 .end

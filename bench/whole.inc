@@ -1,12 +1,17 @@
 * the whole converter as the benches load it: the code pins code0..code8 are the deck's own
 
+.include ../spice/sherot_retiming.spice
 .include ../spice/sherot_analog.spice
 .include logic.inc
 
-* supplies and reference
+* supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+
+* bench reference: 2 uA with 100 Mohm of source impedance and 2 pF of pin
 iref iref 0 2u
+rref iref 0 100meg
+cref iref 0 2p
 
 * clock, reset and rotation pins
 vclk clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 124.8n 250n)

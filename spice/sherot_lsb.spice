@@ -17,8 +17,8 @@ xcell0_cascode4 cell0_cascode5 vbpc cell0_cascode4 vdda sg13_lv_pmos w=4u l=1u a
 xcell0_cascode5 cell0_cascode6 vbpc cell0_cascode5 vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
 xcell0_cascode6 cell0_cascode7 vbpc cell0_cascode6 vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
 xcell0_cascode7 source_lsb0 vbpc cell0_cascode7 vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
-xswitch0_p outp gp0 source_lsb0 source_lsb0 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ middle unit switch
-xswitch0_n outn gn0 source_lsb0 source_lsb0 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ middle unit switch
+xswitch0_p outp gp0 source_lsb0 source_lsb0 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
+xswitch0_n outn gn0 source_lsb0 source_lsb0 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
 
 * 250 nA, 4 finger sources in series
 xcell1_source0 cell1_source1 vbp vdda vdda sg13_lv_pmos w=4u l=3.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger source, in series
@@ -29,16 +29,16 @@ xcell1_cascode0 cell1_cascode1 vbpc cell1_mid vdda sg13_lv_pmos w=4u l=1u as=1.3
 xcell1_cascode1 cell1_cascode2 vbpc cell1_cascode1 vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
 xcell1_cascode2 cell1_cascode3 vbpc cell1_cascode2 vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
 xcell1_cascode3 source_lsb1 vbpc cell1_cascode3 vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
-xswitch1_p outp gp1 source_lsb1 source_lsb1 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ middle unit switch
-xswitch1_n outn gn1 source_lsb1 source_lsb1 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ middle unit switch
+xswitch1_p outp gp1 source_lsb1 source_lsb1 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
+xswitch1_n outn gn1 source_lsb1 source_lsb1 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
 
 * 500 nA, 2 finger sources in series
 xcell2_source0 cell2_source1 vbp vdda vdda sg13_lv_pmos w=4u l=3.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger source, in series
 xcell2_source1 cell2_mid vbp cell2_source1 vdda sg13_lv_pmos w=4u l=3.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger source, in series
 xcell2_cascode0 cell2_cascode1 vbpc cell2_mid vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
 xcell2_cascode1 source_lsb2 vbpc cell2_cascode1 vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ finger cascode, same vsg
-xswitch2_p outp gp2 source_lsb2 source_lsb2 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ middle unit switch
-xswitch2_n outn gn2 source_lsb2 source_lsb2 sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ middle unit switch
+xswitch2_p outp gp2 source_lsb2 source_lsb2 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
+xswitch2_n outn gn2 source_lsb2 source_lsb2 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
 
 * wire loads
 cw_outp outp vdda 10f $ cells to core outputs, 100 um

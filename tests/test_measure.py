@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sherot import measure, record, stimulus
+from sherot import measure, record, staircase, stimulus
 
 from test_linearity import LSB_VOLTS, planted_one_lsb
 
@@ -94,3 +94,40 @@ def test_inl_refuses_a_fractional_code(tmp_path):
 
 def test_unknown_figure_is_a_usage_error(tmp_path):
     assert measure.main(["sfdr", str(tmp_path / "x")]) == 2
+
+
+def held_wave(tmp_path, values, drop=None):
+    """A linearity waveform with a point at every sample and one between, the code's value held throughout."""
+    rows = staircase.schedule(0, 511)
+    points, start = [], 0.0
+    for index, (code, end) in enumerate(rows):
+        if index != drop:
+            points += [((start + end) / 2, values[code]), (end, values[code])]
+        start = end
+    return write(tmp_path / "wave.txt", points)
+
+
+def test_held_wave_reads_bow(tmp_path):
+    codes = np.arange(512)
+    values = LSB_VOLTS * (codes + 0.3 * 4 * codes / 511 * (1 - codes / 511))
+    assert measure.held_inl(held_wave(tmp_path, values)) == pytest.approx(0.3, abs=0.02)
+
+
+def test_held_wave_without_a_sample_fails(tmp_path):
+    values = LSB_VOLTS * np.arange(512)
+    with pytest.raises(record.RecordError, match="no time point"):
+        measure.held_inl(held_wave(tmp_path, values, drop=300))
+
+
+def test_truncated_held_wave_fails(tmp_path, capsys):
+    values = LSB_VOLTS * np.arange(512)
+    path = held_wave(tmp_path, values)
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:700]))
+    assert measure.main(["held", str(path)]) == 1
+    assert "no time point" in capsys.readouterr().err
+
+
+def test_held_wave_with_falling_time_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", [(0, 0.1), (2e-9, 0.2), (1e-9, 0.3)])
+    with pytest.raises(record.RecordError, match="rising time point"):
+        record.read_wave(path)

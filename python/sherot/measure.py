@@ -1,13 +1,15 @@
 """Figures of the bench records.
 
-usage: python3 -m sherot.measure fit|inl RECORD
+usage: python3 -m sherot.measure fit|inl|held RECORD
 fit: RECORD holds the 128 settled samples of the coded sine (time, v(outp) - v(outn)); prints max_error_lsb.
 inl: RECORD holds the outputs of all 512 codes, each once, in any order (code, v(outp) - v(outn)); prints inl_lsb.
+held: RECORD is the linearity bench's waveform (time, v(outp) - v(outn)), sampled at the close of each code's
+hold (sherot.staircase); prints inl_lsb.
 """
 
 import sys
 
-from . import linearity, record, stimulus
+from . import linearity, record, staircase, stimulus
 
 CODES = stimulus.FULL_CODE + 1
 
@@ -27,7 +29,17 @@ def inl(path):
     return abs(linearity.worst(linearity.endpoint_inl([values[code] for code in range(CODES)])))
 
 
-FIGURES = {"fit": ("max_error_lsb", fitted_error), "inl": ("inl_lsb", inl)}
+def held_inl(path):
+    times, values = record.read_wave(path)
+    try:
+        rows = staircase.samples(times, values, staircase.schedule(0, CODES - 1))
+    except ValueError as error:
+        raise record.RecordError(f"{path}: {error}") from None
+    transfer = dict(rows)
+    return abs(linearity.worst(linearity.endpoint_inl([transfer[code] for code in range(CODES)])))
+
+
+FIGURES = {"fit": ("max_error_lsb", fitted_error), "inl": ("inl_lsb", inl), "held": ("inl_lsb", held_inl)}
 
 
 def main(arguments):

@@ -30,3 +30,24 @@ def read_columns(path, rows, columns=2):
     if len(table) != rows:
         raise RecordError(f"{path}: {len(table)} rows, expected {rows}")
     return table
+
+
+def read_wave(path):
+    """Time and value columns of a wrdata record, with rising time points."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    times, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = (float(word) for word in words)
+        except ValueError:
+            raise RecordError(f"{path}:{number}: expected two numbers, found {line.strip()!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)) or (times and time < times[-1]):
+            raise RecordError(f"{path}:{number}: not a finite, rising time point in {line.strip()!r}")
+        times.append(time)
+        values.append(value)
+    return times, values
