@@ -2,8 +2,10 @@ RTL := rtl/sherot_logic.sv rtl/sherot_cosim.sv
 LOGIC_LIB := build/logic/sherot_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := PYTHONPATH=python python3
+PYTHON_EXE ?= python3
+CORE_GDS := build/gds/sherot_core.gds
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC_LIB)
 
@@ -15,6 +17,12 @@ $(LOGIC_LIB): $(RTL)
 	mkdir -p build/logic
 	cd build/logic && ngspice vlnggen -- -Wall --top-module sherot_cosim $(abspath $(RTL)) < /dev/null
 	mv build/logic/.so $@
+
+layout: $(CORE_GDS)
+
+# the PCell library writes and deletes files in TMPDIR, so each run gets its own
+$(CORE_GDS): layout/sherot_core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/sherot_core.py $@; status=$$?; rm -rf $$tmp; exit $$status
 
 bench/convert_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus > $@
@@ -33,4 +41,4 @@ test: logic
 clean:
 	rm -rf build
 
-.PHONY: all logic convert test clean
+.PHONY: all logic layout convert test clean
