@@ -24,6 +24,9 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/sherot_core.py
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/sherot_core.py $@; status=$$?; rm -rf $$tmp; exit $$status
 
+doc/sherot_core.png: layout/plot_core.py $(CORE_GDS)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) $@; status=$$?; rm -rf $$tmp; exit $$status
+
 bench/convert_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus > $@
 
