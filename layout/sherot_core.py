@@ -30,7 +30,6 @@ SWITCH_TOP = -3000
 BOTTOM = -10000
 WELL_SPACE = 1800
 
-ACTIV = (1, 0)
 POLY = (5, 0)
 PSD = (14, 0)
 METAL1 = (8, 0)
@@ -101,7 +100,7 @@ def finger(x, y, row, drain):
     via("Metal1", "Metal2", x + 150, y + TRACK["vdda"])
     track_point(row, "vdda", x + 150)
     if drain is None:
-        # dummy: source, gates, middle and drain all on vdda
+        # dummy, every terminal on vdda
         box(METAL1, x + 70, y + 4000, x + 230, y + 4480)
         box(METAL1, x + 70, y + 4320, x + 2730, y + 4480)
         box(METAL1, x + 3950, y - 480, x + 4110, y)
@@ -181,7 +180,7 @@ for index, net in ((0, "vdda"), (1, "vbp"), (2, "vbpc"), (6, "vdda"), (10, "vbpc
     x = switch_left + index * SWITCH_PITCH + 1420 + SWITCH_PITCH // 2
     lines.setdefault(net, []).append((x, []))
 
-# trunks: one metal2 track for each net in each row, metal3 lines across the rows
+# metal2 tracks along the rows, metal3 lines across them
 for (row, net), points in sorted(tracks.items()):
     y = row * ROW_PITCH + TRACK[net]
     xs = list(points)
@@ -199,7 +198,8 @@ label("vdda", tap_columns[0], TRACK["vdda"])
 label("vbp", columns[1] + 2090, ROW_PITCH + TRACK["vbp"])
 label("vbpc", columns[1] + 4720, ROW_PITCH + TRACK["vbpc"])
 
-# wells on different nets: rule NW.b1 of the SG13G2 layout rules, which the DRC deck does not hold
+# The DRC deck does not hold NW.b1 of the SG13G2 layout rules (1.8 um between wells on different nets),
+# so the spacing is checked here.
 wells = db.Region(top.begin_shapes_rec(layout.layer(*NWELL))).merged()
 too_close = wells.isolated_check(WELL_SPACE)
 if not too_close.is_empty():
