@@ -1,0 +1,111 @@
+"""Figures of one die's unit currents, from the array bench.
+
+usage: python3 -m sherot.units WAVE
+WAVE holds the current into the outp load (time, current) of bench/array.sp. Hold 0 has every unit on outn,
+and hold k + 1 has unit UNITS[k] alone on outp; each unit is read as its step over hold 0 at the close of its
+hold. Prints finger_var, gain_error_pct, sfdr_active_dbc, sfdr_held_dbc and dem_gain_db.
+"""
+
+import math
+import sys
+
+import numpy as np
+
+from . import record, spectrum, staircase, sweep
+
+UNITS = ["lsb0", "lsb1", "lsb2"] + [f"mid{unit}" for unit in range(7)] + [f"top{unit}" for unit in range(7)]
+HOLD = 150e-9
+NOMINAL = {"lsb0": 0.125e-6, "lsb1": 0.25e-6, "lsb2": 0.5e-6,
+           **{f"mid{unit}": 1e-6 for unit in range(7)}, **{f"top{unit}": 8e-6 for unit in range(7)}}
+FULL_SCALE = sum(NOMINAL.values())
+SAMPLES = 4096
+CYCLES = 193
+AMPLITUDE = 255.5 * 10 ** (-1 / 20)
+
+
+def tone_codes(samples=SAMPLES, cycles=CYCLES, amplitude=AMPLITUDE):
+    """Offset-binary codes of the -1 dBFS tone, round(255.5 + A sin(2 pi cycles k / samples)), halves rounded up."""
+    return [math.floor(255.5 + amplitude * math.sin(2 * math.pi * cycles * k / samples) + 0.5) for k in range(samples)]
+
+
+def spread(value):
+    """Ring selection at rotation zero: unit 0 follows the bit of weight 1, units 1 and 2 weight 2, units 3 to 6
+    weight 4."""
+    return [value & 1] + [value >> 1 & 1] * 2 + [value >> 2 & 1] * 4
+
+
+def rotate(ring, amount):
+    """Unit u takes the place that unit (u - amount) mod 7 holds at rotation zero."""
+    return [ring[(unit - amount) % 7] for unit in range(7)]
+
+
+def selection(code, rotation=True):
+    """The units selected by a code: sherot_logic's rings, with rotation active or held at zero."""
+    if not 0 <= code < 512:
+        raise ValueError(f"code {code} lies outside 0 to 511")
+    top, middle, low = code >> 6, code >> 3 & 7, code & 7
+    top_ring = rotate(spread(top), middle if rotation else 0)
+    middle_ring = rotate(spread(middle), low if rotation else 0)
+    chosen = [f"lsb{bit}" for bit in range(3) if low >> bit & 1]
+    chosen += [f"mid{unit}" for unit in range(7) if middle_ring[unit]]
+    chosen += [f"top{unit}" for unit in range(7) if top_ring[unit]]
+    return chosen
+
+
+def output(currents, codes, rotation=True):
+    """Sum of the selected units' currents for each code."""
+    return np.array([sum(currents[name] for name in selection(code, rotation)) for code in codes])
+
+
+def read_units(path):
+    """Each unit's step over hold 0, by name, from the bench's waveform."""
+    times, values = sweep.read_wave(path)
+    try:
+        rows = [(index, HOLD * (index + 1)) for index in range(len(UNITS) + 1)]
+        readings = [value for _, value in staircase.samples(times, values, rows)]
+    except ValueError as error:
+        raise record.RecordError(f"{path}: {error}") from None
+    return {name: reading - readings[0] for name, reading in zip(UNITS, readings[1:])}
+
+
+def figures(currents):
+    missing = [name for name in UNITS if name not in currents]
+    if missing:
+        raise ValueError(f"no reading of {', '.join(missing)}")
+    middle = np.array([currents[f"mid{unit}"] for unit in range(7)])
+    if middle.mean() <= 0:
+        raise ValueError("the middle units carry no current to outp")
+    codes = tone_codes()
+    active = spectrum.sfdr(output(currents, codes, rotation=True), CYCLES)
+    held = spectrum.sfdr(output(currents, codes, rotation=False), CYCLES)
+    return {
+        "finger_var": middle.var(ddof=1) / middle.mean() ** 2,
+        "gain_error_pct": 100 * (sum(currents[name] for name in UNITS) / FULL_SCALE - 1),
+        "sfdr_active_dbc": active,
+        "sfdr_held_dbc": held,
+        "dem_gain_db": active - held,
+    }
+
+
+FORMATS = {"finger_var": "{:.4e}", "gain_error_pct": "{:.4f}", "sfdr_active_dbc": "{:.2f}",
+           "sfdr_held_dbc": "{:.2f}", "dem_gain_db": "{:.2f}"}
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print(__doc__.strip().split("\n")[2], file=sys.stderr)
+        return 2
+    try:
+        currents = read_units(arguments[0])
+        values = figures(currents)
+    except (record.RecordError, ValueError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+    print("unit currents (uA): " + " ".join(f"{name} {1e6 * currents[name]:.5f}" for name in UNITS))
+    for name, value in values.items():
+        print(f"{name} = {FORMATS[name].format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
