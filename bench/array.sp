@@ -58,6 +58,8 @@ xsteer_top4 gp_top4 gn_top4 steer hold_number=15
 xsteer_top5 gp_top5 gn_top5 steer hold_number=16
 xsteer_top6 gp_top6 gn_top6 steer hold_number=17
 
+* Each unit is read at the close of its hold (python3 -m sherot.units). Against 400 ns holds at tt, a 150 ns
+* hold reads the top units within 0.1 nA and the middle units within 2 pA.
 .control
 save i(xload:outp)
 tran 10n 2700n

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -137,3 +138,14 @@ def test_a_missing_unit_or_dead_middle_units_are_refused():
     currents = {name: 0.0 for name in units.UNITS}
     with pytest.raises(ValueError, match="no current"):
         units.figures(currents)
+
+
+def test_the_deck_holds_each_unit_where_the_post_script_reads_it():
+    deck = (Path(__file__).parents[1] / "bench" / "array.sp").read_text()
+    hold = re.search(r"(?m)^\.param .*\bhold=(\d+)n\b", deck)
+    stop = re.search(r"(?m)^tran \S+ (\d+)n$", deck)
+    assert hold and float(hold[1]) * 1e-9 == pytest.approx(units.HOLD)
+    assert stop and float(stop[1]) * 1e-9 == pytest.approx(units.HOLD * (len(units.UNITS) + 1))
+    order = re.findall(r"(?m)^xsteer_(\w+) gp_(\w+) gn_(\w+) steer hold_number=(\d+)$", deck)
+    assert [(name, int(number)) for name, gp, gn, number in order if gp == gn == name] == [
+        (name, number) for number, name in enumerate(units.UNITS, 1)]
