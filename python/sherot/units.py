@@ -35,7 +35,7 @@ def spread(value):
 
 
 def rotate(ring, amount):
-    """Unit u takes the place that unit (u - amount) mod 7 holds at rotation zero."""
+    """Unit u follows the bit that unit (u - amount) mod 7 follows at rotation zero."""
     return [ring[(unit - amount) % 7] for unit in range(7)]
 
 
