@@ -34,6 +34,7 @@ POLY = (5, 0)
 PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+METAL1_LABEL = (8, 25)
 METAL2_LABEL = (10, 25)
 METAL3 = (30, 0)
 NWELL = (31, 0)
@@ -90,7 +91,7 @@ def track_point(row, net, x):
     tracks.setdefault((row, net), []).append(x)
 
 
-def finger(x, y, row, drain):
+def finger(x, y, row, drain, name=None):
     place(pcell("pmos", w="4u", l="3.5u", ng="1"), x, y)
     place(pcell("pmos", w="4u", l="1u", ng="1"), x + 3880, y)
     box(POLY, x + 340, y + 4000, x + 3840, y + 4400)
@@ -109,9 +110,16 @@ def finger(x, y, row, drain):
         via("Metal1", "Metal2", x + 5410, y + TRACK["vdda"])
         track_point(row, "vdda", x + 5410)
         return
+    # The mid node is labelled with its schematic name, so that a bench can probe it after extraction.
+    top.shapes(layout.layer(*METAL1_LABEL)).insert(db.Text(f"{name}_mid", db.Trans(x + 4030, y + 2000)))
     for net, vx in (("vbp", x + 2090), ("vbpc", x + 4720), (drain, x + 5410)):
         via("Metal1", "Metal2", vx, y + TRACK[net])
         track_point(row, net, vx)
+
+
+def finger_name(token, row):
+    # a top unit holds one finger in every row, so its fingers are numbered by row
+    return f"xtop{token[1:]}_{row}" if token[0] == "t" else f"xmid{token[1:]}"
 
 
 def tap(x, y, row):
@@ -131,7 +139,10 @@ for row in range(10):
         token = "--"
         if 1 <= row <= 8 and 1 <= column <= 8:
             token = PLACES[row - 1].split()[column - 1]
-        finger(x, y, row, None if token == "--" else unit_net(token))
+        if token == "--":
+            finger(x, y, row, None)
+        else:
+            finger(x, y, row, unit_net(token), finger_name(token, row - 1))
     for x in tap_columns:
         tap(x, y, row)
     box(PSD, columns[0] - 180, y - 300, columns[4] + 5740, y + 4300)
