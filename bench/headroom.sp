@@ -92,17 +92,71 @@ let reference_margin = lower(reference_margin, v(xbias.ref_mid1) - v(iref) - @n.
 meas tran reference_least min reference_margin from=400n to=1250n
 
 * every finger, source then cascode, at code 511 and over both steps
-let finger_margin = v(vdda) - v(xcore.xmid0.mid) - source_sat
-foreach unit top0 top1 top2 top3 top4 top5 top6
-  foreach place 0 1 2 3 4 5 6 7
-    let finger_margin = lower(finger_margin, v(vdda) - v(xcore.x{$unit}_{$place}.mid) - source_sat)
-    let finger_margin = lower(finger_margin, v(xcore.x{$unit}_{$place}.mid) - v(xcore.source_$unit) - cascode_sat)
-  end
-end
-foreach unit mid0 mid1 mid2 mid3 mid4 mid5 mid6
-  let finger_margin = lower(finger_margin, v(vdda) - v(xcore.x{$unit}.mid) - source_sat)
-  let finger_margin = lower(finger_margin, v(xcore.x{$unit}.mid) - v(xcore.source_$unit) - cascode_sat)
-end
+* The probes are written out, because the names of extracted nets are mapped in the deck's text only.
+let finger_margin = v(vdda) - v(xcore.xtop0_0.mid) - source_sat
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_0.mid) - source_sat, v(xcore.xtop0_0.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_1.mid) - source_sat, v(xcore.xtop0_1.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_2.mid) - source_sat, v(xcore.xtop0_2.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_3.mid) - source_sat, v(xcore.xtop0_3.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_4.mid) - source_sat, v(xcore.xtop0_4.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_5.mid) - source_sat, v(xcore.xtop0_5.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_6.mid) - source_sat, v(xcore.xtop0_6.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop0_7.mid) - source_sat, v(xcore.xtop0_7.mid) - v(xcore.source_top0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_0.mid) - source_sat, v(xcore.xtop1_0.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_1.mid) - source_sat, v(xcore.xtop1_1.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_2.mid) - source_sat, v(xcore.xtop1_2.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_3.mid) - source_sat, v(xcore.xtop1_3.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_4.mid) - source_sat, v(xcore.xtop1_4.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_5.mid) - source_sat, v(xcore.xtop1_5.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_6.mid) - source_sat, v(xcore.xtop1_6.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop1_7.mid) - source_sat, v(xcore.xtop1_7.mid) - v(xcore.source_top1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_0.mid) - source_sat, v(xcore.xtop2_0.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_1.mid) - source_sat, v(xcore.xtop2_1.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_2.mid) - source_sat, v(xcore.xtop2_2.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_3.mid) - source_sat, v(xcore.xtop2_3.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_4.mid) - source_sat, v(xcore.xtop2_4.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_5.mid) - source_sat, v(xcore.xtop2_5.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_6.mid) - source_sat, v(xcore.xtop2_6.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop2_7.mid) - source_sat, v(xcore.xtop2_7.mid) - v(xcore.source_top2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_0.mid) - source_sat, v(xcore.xtop3_0.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_1.mid) - source_sat, v(xcore.xtop3_1.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_2.mid) - source_sat, v(xcore.xtop3_2.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_3.mid) - source_sat, v(xcore.xtop3_3.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_4.mid) - source_sat, v(xcore.xtop3_4.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_5.mid) - source_sat, v(xcore.xtop3_5.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_6.mid) - source_sat, v(xcore.xtop3_6.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop3_7.mid) - source_sat, v(xcore.xtop3_7.mid) - v(xcore.source_top3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_0.mid) - source_sat, v(xcore.xtop4_0.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_1.mid) - source_sat, v(xcore.xtop4_1.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_2.mid) - source_sat, v(xcore.xtop4_2.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_3.mid) - source_sat, v(xcore.xtop4_3.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_4.mid) - source_sat, v(xcore.xtop4_4.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_5.mid) - source_sat, v(xcore.xtop4_5.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_6.mid) - source_sat, v(xcore.xtop4_6.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop4_7.mid) - source_sat, v(xcore.xtop4_7.mid) - v(xcore.source_top4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_0.mid) - source_sat, v(xcore.xtop5_0.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_1.mid) - source_sat, v(xcore.xtop5_1.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_2.mid) - source_sat, v(xcore.xtop5_2.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_3.mid) - source_sat, v(xcore.xtop5_3.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_4.mid) - source_sat, v(xcore.xtop5_4.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_5.mid) - source_sat, v(xcore.xtop5_5.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_6.mid) - source_sat, v(xcore.xtop5_6.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop5_7.mid) - source_sat, v(xcore.xtop5_7.mid) - v(xcore.source_top5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_0.mid) - source_sat, v(xcore.xtop6_0.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_1.mid) - source_sat, v(xcore.xtop6_1.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_2.mid) - source_sat, v(xcore.xtop6_2.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_3.mid) - source_sat, v(xcore.xtop6_3.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_4.mid) - source_sat, v(xcore.xtop6_4.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_5.mid) - source_sat, v(xcore.xtop6_5.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_6.mid) - source_sat, v(xcore.xtop6_6.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xtop6_7.mid) - source_sat, v(xcore.xtop6_7.mid) - v(xcore.source_top6) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xmid0.mid) - source_sat, v(xcore.xmid0.mid) - v(xcore.source_mid0) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xmid1.mid) - source_sat, v(xcore.xmid1.mid) - v(xcore.source_mid1) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xmid2.mid) - source_sat, v(xcore.xmid2.mid) - v(xcore.source_mid2) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xmid3.mid) - source_sat, v(xcore.xmid3.mid) - v(xcore.source_mid3) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xmid4.mid) - source_sat, v(xcore.xmid4.mid) - v(xcore.source_mid4) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xmid5.mid) - source_sat, v(xcore.xmid5.mid) - v(xcore.source_mid5) - cascode_sat))
+let finger_margin = lower(finger_margin, lower(v(vdda) - v(xcore.xmid6.mid) - source_sat, v(xcore.xmid6.mid) - v(xcore.source_mid6) - cascode_sat))
 meas tran finger_least min finger_margin from=400n to=1250n
 
 let finger_mv = 1e3*finger_least

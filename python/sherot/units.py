@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import record, spectrum, staircase, sweep
+from . import record, spectrum, staircase
 
 UNITS = ["lsb0", "lsb1", "lsb2"] + [f"mid{unit}" for unit in range(7)] + [f"top{unit}" for unit in range(7)]
 HOLD = 150e-9
@@ -59,7 +59,7 @@ def output(currents, codes, rotation=True):
 
 def read_units(path):
     """Each unit's step over hold 0, by name, from the bench's waveform."""
-    times, values = sweep.read_wave(path)
+    times, values = record.read_wave(path)
     try:
         rows = [(index, HOLD * (index + 1)) for index in range(len(UNITS) + 1)]
         readings = [value for _, value in staircase.samples(times, values, rows)]
