@@ -33,11 +33,13 @@ bench/convert_codes.inc: python/sherot/stimulus.py
 bench/linearity_codes.inc: python/sherot/staircase.py
 	$(PYTHON) -m sherot.staircase > $@
 
-convert: logic
+# the plot's packages are checked, and installed where missing, before the 8-minute run
+convert: logic layout
+	python3 -c "import numpy, matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check "numpy>=1.24" matplotlib
 	signoff sim signoff/sherot.toml convert --corner tt
 	$(PYTHON) -m sherot.plot build/signoff/sherot.sim.convert/spec/convert/tt/samples.txt doc/convert_tt.png
 
-test: logic
+test: logic layout
 	python3 -m pytest -q
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn, by reading and arithmetic, with a
 small NumPy model of the selection rule for the mismatch figures. A second reading of the plan and the
-specification added case 10. Each case below names the failing case, its severity, the fix taken into the plan,
+specification added case 10. A review of the first cut on the schematic, with short simulations at one corner
+each, added cases 11 to 17, and a review of the plan for the model, the array bench and the CI budget added
+cases 18 to 21. Each case below names the failing case, its severity, the fix taken into the plan,
 and the test or run of the project that covers it. "Not built yet" means that the covering part does not exist
 and the case stands in signoff/pending.
 
@@ -21,21 +23,22 @@ and the case stands in signoff/pending.
        device at gm/Id 6 leaves the cascode 30 to 80 mV, out of saturation.
      - blocks the design
      - Source at gm/Id near 12 and cascode near 18, and each switch pair in an n-well tied to its own source node.
-     - settling bench, headroom_mv held at 0 mV or more at every corner (row headroom)
+     - headroom bench, headroom_mv held at 0 mV or more at every corner (row headroom, case 17)
    * - 2
      - Switch gates that cross at 0.4 V leave both switches half on, so the source node rises toward 0.9 V on every
        edge and the source and cascode leave saturation. Settled samples do not show it.
      - misleads
      - Low-crossing driver: the gate turning on falls below 0.15 V before the other one rises past it at the slow
        corner.
-     - driver bench, crossing_v at most 0.15 V (row crossing) and node_dv_mv, and headroom_mv over the step
+     - driver bench, crossing_v at most 0.15 V (row crossing), node_dv_mv and lsb_dv_mv (row lsb_kick), and
+       headroom_mv over the steps
    * - 3
      - A finger sigma of 1.5% at tt grows to about 1.8% at slow once the kit's mobility and width terms are counted,
        and then about one set of 20 seeds in seven misses 55 dBc.
      - misses a row
      - Finger sigma at most 1.0% at tt and 1.2% at slow with every kit term, about 7 um2 of gate a finger.
-     - unit bench, 30 samples at tt and slow (stretch rows finger_sigma_tt and finger_sigma_slow); spurs row not
-       built yet
+     - array bench, 20 dies at tt, slow and fast (rows finger_mismatch_tt, finger_mismatch_slow and static_sfdr);
+       spurs row not built yet
    * - 4
      - The rotation is a function of the code itself, so the converter stays static in the code. Models at 1% to 3%
        give a median LW-DEM gain of 3.3 to 4.8 dB, short of the 6 dB stretch row.
@@ -83,3 +86,89 @@ and the case stands in signoff/pending.
      - The SDC states ``set_output_delay -min -0.5 -clock_fall`` against clk on the three buses, and the flow
        script fails where the earliest routed output arrival after the falling edge at the pin is under 0.5 ns.
      - not built yet (flow bench, logic_hold row)
+   * - 11
+     - The settling deck probed a device inside the core (top unit 0's finger and its saturation voltages). Once
+       the core is drawn, benches simulate its extracted netlist, which is flat with renumbered devices, so those
+       probes end in an ngspice error and void settling at every corner.
+     - blocks a row
+     - No deck probes a device inside the core. The settling deck reads the outputs only. Headroom moved to a bench
+       of its own with the core at the deck's top level, and the layout labels every finger's mid node with its
+       schematic name, so that the extracted nets keep the names the deck probes.
+     - settling and headroom rows on the extracted core at every corner
+   * - 12
+     - The unit bench read middle unit 0 alone across 30 dies, which mixes the bias error common to every finger
+       with that finger's own mismatch.
+     - misleads
+     - The array bench reads all 17 units of one die. The finger figure is the die's variance of its seven middle
+       units over their mean squared, and the die's full scale is a separate figure.
+     - array bench, rows finger_mismatch_tt and finger_mismatch_slow (20 dies), die_full_scale (stretch)
+   * - 13
+     - The reference cascode sat 20 mV into triode at ff, 1.32 V, 85 C and 8 mV at ff, 1.08 V, 85 C, while the
+       headroom figure looked at top unit 0 alone. The bias also holds a local loop (vbp, copy, sink, vbpc,
+       reference cascode).
+     - misleads
+     - The reference cascode takes its own gate 47 mV above vbpc, from a 47 kOhm rppd in the cascode-gate branch,
+       so both reference devices saturate at every corner. The headroom figure includes the reference pair. A loop-
+       breaking run (.ac with the copy device's gate driven apart from vbp, hand run on the schematic) gives a DC
+       loop gain of -30.7 dB at tt, -28.5 dB at slow and -32.1 dB at fast, with 180 degrees of phase, so the loop
+       needs no compensation.
+     - headroom row at every corner; the crossings run (doc/crossings.rst)
+   * - 14
+     - The linearity sweep resumed a piece that stopped with 'timestep too small' at node iref, and every deck fed
+       iref from an ideal 2 uA source on a pin with no capacitance.
+     - misleads
+     - Every deck feeds iref from a bench reference of 2 uA with 100 MOhm of source impedance and 2 pF of pin
+       capacitance. A stall fails its bench, and the resume is gone.
+     - linearity at every corner, one ngspice process a corner
+   * - 15
+     - Linearity ran as 24 processes, 3,450 to 3,940 s of analysis time a corner under load, and dominated CI.
+     - misleads
+     - Linearity runs as one process a corner, holding each code in one transient, with a charge tolerance of
+       1e-12. Convert takes the same tolerance.
+     - the README's CPU table
+   * - 16
+     - The kit's DRC deck traces nets through transistor channels, so a switch well tied to its source node counts
+       as vdda and only NW.b (0.62 um) is held, where the layout rules ask 1.8 um between wells on different nets.
+     - misleads
+     - Every switch well is drawn 1.8 um or more from every other well, and the layout script checks that spacing
+       itself and fails when it is broken.
+     - layout/sherot_core.py (make layout); drc
+   * - 17
+     - An output compliance cannot stand for headroom. Measured from the full-scale level it cannot go negative,
+       and while the switch saturates, raising outp leaves the stack behind it alone. The reference pair is not on
+       outp at all.
+     - misleads
+     - The headroom bench compares each finger's node voltages (vdda to its mid node, mid node to the unit's source
+       node) at code 511 and over both full-scale steps with the saturation voltages of the bias's replica finger,
+       which stays schematic, and includes the reference pair's own margins.
+     - headroom row at every corner
+   * - 18
+     - The model turns currents into volts with a fixed 4 kOhm, while the kit's rppd runs about 9% high at slow and
+       9% low at fast, which is 20 LSB at code 483 against the static error row's 0.1 LSB. With mismatch on, the
+       two loads differ by about 0.4 LSB.
+     - blocks a row
+     - The model takes both loads of its corner and sample from a block run, and every LSB is the die's own
+       differential LSB.
+     - not built yet (model bench, static_error_lsb and agreement rows)
+   * - 19
+     - With one time constant, a period average from the rising edge is a two-tap filter of the static record, so
+       the 1361-cycle record stays the 193-cycle one reordered. Averaged from the falling edge instead, the 1361
+       tone drops 6 dB.
+     - misleads
+     - The model's output is averaged from rising edge to rising edge, and the datasheet states that the model has
+       no code-dependent dynamics unless a block run gives one.
+     - not built yet (spurs and spurs_1361 rows)
+   * - 20
+     - The plan's items add to about 3,900 CPU-s, and the array and model benches would read the same 17 units of
+       the same dies twice.
+     - misleads
+     - The summed CPU of all benches stays under one hour. The unit bench is gone, and the model bench will absorb
+       the array bench.
+     - the README's CPU table; the model bench is not built yet
+   * - 21
+     - The seven middle units of one die give a sigma that spreads by about 29% from die to die. At 0.72% one of 20
+       dies reads over 1.0% with 78% probability, so a correct design would print unmet.
+     - misleads
+     - Each die's variance of its middle units over their mean squared is judged with the statistic mean, against
+       1.0e-4 at tt and 1.44e-4 at slow, the squares of the finger budgets.
+     - rows finger_mismatch_tt and finger_mismatch_slow

@@ -40,7 +40,7 @@ def main(arguments):
                    "picture from 'make doc/sherot_core.png'")
     view.insert_annotation(caption)
     view.zoom_box(db.DBox(size.left - 2, size.bottom - 6, size.right + 2, size.top + 2))
-    view.save_image(arguments[1], 900, 940)
+    view.save_image(arguments[1], 640, 670)
     return 0
 
 
