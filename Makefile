@@ -26,6 +26,10 @@ convert: logic
 	signoff sim signoff/sherot.toml convert --corner tt
 	$(PYTHON) -m sherot.plot build/signoff/sherot.sim.convert/spec/convert/tt/samples.txt doc/convert_tt.png
 
+# the corner crossings, outside CI: about 15 minutes with three runs at once
+crossings: logic
+	$(PYTHON) -m sherot.crossings
+
 test: logic
 	python3 -m pytest -q
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -33,4 +37,4 @@ test: logic
 clean:
 	rm -rf build
 
-.PHONY: all logic convert test clean
+.PHONY: all logic convert crossings test clean
