@@ -4,8 +4,8 @@ sherot latch race: hold margin of a latch whose data moves 0.2 ns after the fall
 .include ../spice/sherot_latch.spice
 .include ../spice/sherot_driver.spice
 
-* The data swings to 1.32 V, the top of the vddd range, at every corner, because the fastest data edge is the
-* worst case for hold. It is set by vdata and not by vddd, which the corners set to their own level.
+* The data swings to 1.32 V, the top of the vddd range, at every corner, because the largest swing leaves the
+* least hold margin. It is set by vdata, not by vddd, which each corner sets to its own level.
 .param vdata=1.32
 .param delay=0.2n
 

@@ -284,14 +284,17 @@ def revision():
     return f"commit {commit}" + " with uncommitted changes" * bool(changed)
 
 
-def list_table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
-    for row in [header, *rows]:
+def simple_table(header, rows):
+    """A reStructuredText simple table; no cell may be empty."""
+    for row in rows:
         if len(row) != len(header):
             raise CrossingError(f"a table row has {len(row)} cells, not {len(header)}")
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
+    cells = [[str(cell) or "none" for cell in row] for row in [header, *rows]]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(cells[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    return lines + [rule]
 
 
 def volts(value):
@@ -311,9 +314,13 @@ def page(results, benches, seconds, run_name):
              "The sf and fs crossings run at 1.08 V, the tighter supply for headroom. The split supplies run at the",
              "process, temperature and passives of the slow corner with vddd high, and of the fast corner with vddd low.",
              "The latch race bench drives its data to 1.32 V at every crossing, whatever vddd is.", "",
+             "The latch race figure, margin_ps, is how much earlier than 0.2 ns after the falling edge at the clk pin",
+             "the data may move and still be held, found to 5 ps by a stepped search in one ngspice run. The driver's",
+             "node_dv_mv, the excursion of the switch source node, is held to its design budget of 50 mV.", "",
              f"Every figure comes from the schematic (transistors with estimated wire loads), in the run of {run_name},",
              "one ``signoff sim`` process for each bench and crossing. A figure that was not printed, or a run that",
-             "failed, is listed as failed with its reason.", "",
+             "failed, is listed as failed with its reason. The CPU time is that of one ``signoff sim`` process,",
+             "ngspice included.", "",
              "Benches", "-------", ""]
     bench_rows = []
     for bench in benches:
@@ -321,7 +328,7 @@ def page(results, benches, seconds, run_name):
         cpu = f"{min(spent):.0f} to {max(spent):.0f}" if spent else "not run"
         where = "every crossing" if len(bench.crossings) == len(CROSSINGS) else ", ".join(bench.crossings)
         bench_rows.append([bench.name, ", ".join(bench.blocks), where, cpu])
-    lines += list_table(["Bench", "Blocks", "Crossings", "CPU time a run (s)"], bench_rows, [12, 40, 28, 14])
+    lines += simple_table(["Bench", "Blocks", "Crossings", "CPU time a run (s)"], bench_rows)
     lines += ["", "Results", "-------", ""]
     if failures or missed:
         lines += [f"{len(missed)} figures missed their limit and {len(failures)} could not be read, of {len(results)}.", ""]
@@ -338,8 +345,8 @@ def page(results, benches, seconds, run_name):
         limit = outcome.limit + " (budget)" * outcome.budget
         result_rows.append([crossing.name, crossing.process, volts(crossing.vdda), volts(crossing.vddd), f"{crossing.temp:g} C",
                             crossing.passives, outcome.bench, outcome.figure, outcome.value or "none", limit, status])
-    lines += list_table(["Crossing", "Process", "vdda", "vddd", "Temp", "Passives", "Bench", "Figure", "Value", "Limit", "Result"],
-                        result_rows, [12, 6, 7, 7, 6, 8, 9, 11, 8, 14, 10])
+    lines += simple_table(["Crossing", "Process", "vdda", "vddd", "Temp", "Passives", "Bench", "Figure", "Value", "Limit",
+                          "Result"], result_rows)
     if notes:
         lines += ["", "Reasons for the failed figures:", ""]
         lines += [f"{number}. {note}" for number, note in enumerate(notes, 1)]
