@@ -116,7 +116,7 @@ def test_configuration_holds_crossings_benches_and_rows():
     assert [corner["name"] for corner in parsed["corner"]] == [crossing.name for crossing in crossings.CROSSINGS]
     split = next(corner for corner in parsed["corner"] if corner["name"] == "split_low_vdda")
     assert (split["vdd"], split["params"], split["res"]) == (1.08, {"vddd": 1.32}, "wcs")
-    assert "res" not in next(corner for corner in parsed["corner"] if corner["name"] == "sf_cold")
+    assert "res" not in next(corner for corner in parsed["corner"] if corner["name"] == "sf_cold_low")
     assert [row["name"] for row in parsed["spec"]] == ["crossing", "node_dv_budget"]
     assert "corners" not in parsed["spec"][0]
 

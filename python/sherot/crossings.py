@@ -35,16 +35,19 @@ CROSSINGS = (
     Crossing("ss_hot", "ss", 1.08, 1.08, 85, "wcs"),
     Crossing("ff_hot_low", "ff", 1.08, 1.08, 85, "bcs"),
     Crossing("ff_cold_high", "ff", 1.32, 1.32, -40, "bcs"),
-    Crossing("sf_cold", "sf", 1.08, 1.08, -40),
-    Crossing("sf_hot", "sf", 1.08, 1.08, 85),
-    Crossing("fs_cold", "fs", 1.08, 1.08, -40),
-    Crossing("fs_hot", "fs", 1.08, 1.08, 85),
+    Crossing("sf_cold_low", "sf", 1.08, 1.08, -40),
+    Crossing("sf_hot_low", "sf", 1.08, 1.08, 85),
+    Crossing("fs_cold_low", "fs", 1.08, 1.08, -40),
+    Crossing("fs_hot_low", "fs", 1.08, 1.08, 85),
+    Crossing("sf_cold_high", "sf", 1.32, 1.32, -40),
+    Crossing("sf_hot_high", "sf", 1.32, 1.32, 85),
+    Crossing("fs_cold_high", "fs", 1.32, 1.32, -40),
+    Crossing("fs_hot_high", "fs", 1.32, 1.32, 85),
     Crossing("ss_bcs", "ss", 1.08, 1.08, -40, "bcs"),
     Crossing("ff_wcs", "ff", 1.32, 1.32, 85, "wcs"),
     Crossing("split_low_vdda", "ss", 1.08, 1.32, -40, "wcs"),
     Crossing("split_high_vdda", "ff", 1.32, 1.08, 85, "bcs"),
 )
-SPLIT = ("split_low_vdda", "split_high_vdda")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -70,7 +73,7 @@ BENCHES = (
           budgets=(Budget("node_dv_budget", "driver.node_dv_mv", 50, "mV"),)),
     Bench("latch_race", ("clock buffer", "latch", "driver"), rows=("latch_race",)),
     Bench("fullscale", ("logic", "clock buffer", "latch", "driver", "bias", "core", "lsb cells", "load"),
-          rows=("full_scale",), crossings=SPLIT),
+          rows=("full_scale",)),
 )
 
 
@@ -311,8 +314,8 @@ def page(results, benches, seconds, run_name):
              "that the specification's ranges allow (1.08 to 1.32 V, -40 to 85 C) beyond the slow, typical and fast",
              "corners of the sign-off. The passives (rppd, MIM capacitors and HBT) are set to the opposite extreme of",
              "the transistors in ss_bcs and ff_wcs, to the transistors' own side elsewhere, and typical for sf and fs.",
-             "The sf and fs crossings run at 1.08 V, the tighter supply for headroom. The split supplies run at the",
-             "process, temperature and passives of the slow corner with vddd high, and of the fast corner with vddd low.",
+             "The sf and fs crossings run at both ends of the supply range. The split supplies run at the process,",
+             "temperature and passives of the slow corner with vddd high, and of the fast corner with vddd low.",
              "The latch race bench drives its data to 1.32 V at every crossing, whatever vddd is.", "",
              "The latch race figure, margin_ps, is how much earlier than 0.2 ns after the falling edge at the clk pin",
              "the data may move and still be held, found to 5 ps by a stepped search in one ngspice run. The driver's",
