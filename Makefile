@@ -26,7 +26,7 @@ convert: logic
 	signoff sim signoff/sherot.toml convert --corner tt
 	$(PYTHON) -m sherot.plot build/signoff/sherot.sim.convert/spec/convert/tt/samples.txt doc/convert_tt.png
 
-# the corner crossings, outside CI: about 15 minutes with three runs at once
+# the corner crossings, outside CI: about 16 minutes of CPU, run three at a time
 crossings: logic
 	$(PYTHON) -m sherot.crossings
 

@@ -1,5 +1,5 @@
 sherot latch race: hold margin of a latch whose data moves 0.2 ns after the falling clock edge
-.param vdd=1.2 vddd=1.2
+.param vdd=1.2
 .include ../spice/sherot_clkbuf.spice
 .include ../spice/sherot_latch.spice
 .include ../spice/sherot_driver.spice
