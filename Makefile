@@ -39,6 +39,10 @@ convert: logic layout
 	signoff sim signoff/sherot.toml convert --corner tt
 	$(PYTHON) -m sherot.plot build/signoff/sherot.sim.convert/spec/convert/tt/samples.txt doc/convert_tt.png
 
+# the corner crossings, outside CI, run three at a time
+crossings: logic layout
+	$(PYTHON) -m sherot.crossings
+
 test: logic layout
 	python3 -m pytest -q
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -46,4 +50,4 @@ test: logic layout
 clean:
 	rm -rf build
 
-.PHONY: all logic layout convert test clean
+.PHONY: all logic layout convert crossings test clean
