@@ -110,14 +110,17 @@ def test_configuration_holds_crossings_benches_and_rows():
     settings = {"kind": "models", "kit": "nokit", "models": {"no_liberty": "a converter"},
                 "library": {"cells": ["sherot_latch"], "schematic": "spice/{cell}.spice"},
                 "spice": {"options": "method=gear"}, "bench": [{"name": "driver", "deck": "bench/driver.sp"}],
-                "spec": [{"name": "crossing", "figure": "driver.crossing_v", "max": 0.15, "unit": "V", "corners": ["slow"]}]}
+                "cell": [{"name": "sherot_core", "layout": "build/gds/sherot_core.gds"}],
+                "spec": [{"name": "crossing", "figure": "driver.crossing_v", "max": 0.15, "unit": "V", "corners": ["slow"]},
+                         {"name": "lsb_kick", "figure": "driver.lsb_dv_mv", "max": 50, "unit": "mV"}]}
     text = crossings.configuration(settings, [DRIVER], crossings.CROSSINGS)
     parsed = tomllib.loads(text)
     assert [corner["name"] for corner in parsed["corner"]] == [crossing.name for crossing in crossings.CROSSINGS]
     split = next(corner for corner in parsed["corner"] if corner["name"] == "split_low_vdda")
     assert (split["vdd"], split["params"], split["res"]) == (1.08, {"vddd": 1.32}, "wcs")
     assert "res" not in next(corner for corner in parsed["corner"] if corner["name"] == "sf_cold_low")
-    assert [row["name"] for row in parsed["spec"]] == ["crossing", "node_dv_budget"]
+    assert [row["name"] for row in parsed["spec"]] == ["crossing", "lsb_kick", "node_dv_budget"]
+    assert parsed["cell"] == [{"name": "sherot_core", "layout": "build/gds/sherot_core.gds"}]
     assert "corners" not in parsed["spec"][0]
 
 
