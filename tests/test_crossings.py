@@ -18,47 +18,49 @@ ROWS = [{"name": "crossing", "figure": "driver.crossing_v", "max": 0.15, "unit":
         {"name": "node_dv_budget", "figure": "driver.node_dv_mv", "max": 50, "unit": "mV"}]
 
 
-def test_figure_read_from_its_line():
-    assert crossings.figure_value(PRINTED, "driver", "ss_hot", "crossing_v") == "0.06714"
-    assert crossings.figure_value(PRINTED, "driver", "ss_hot", "node_dv_mv") == "12.527"
+def test_value_read_from_the_row_line():
+    assert crossings.verdict(PRINTED, "crossing") == ("met", "0.0671398")
+    assert crossings.verdict(PRINTED, "node_dv_budget") == ("met", "12.527")
 
 
-def test_missing_figure_fails():
-    with pytest.raises(crossings.CrossingError, match="not printed"):
-        crossings.figure_value(PRINTED, "driver", "ss_hot", "margin_ps")
+def test_figure_past_the_shortened_result_line_is_read():
+    text = PRINTED.replace("node_dv_mv=12.527", "node_dv_mv=12.527 and 8 more")
+    text += "row lsb_kick, met on the schematic: 15.3683 mV (at most 50) at ss_hot\n"
+    assert crossings.verdict(text, "lsb_kick") == ("met", "15.3683")
 
 
-def test_missing_result_line_fails():
-    with pytest.raises(crossings.CrossingError, match="0 result lines"):
-        crossings.figure_value(PRINTED, "driver", "ff_wcs", "crossing_v")
+def test_missing_row_line_fails():
+    with pytest.raises(crossings.CrossingError, match="0 verdicts"):
+        crossings.verdict(PRINTED, "latch_race")
 
 
-def test_unmeasured_and_repeated_figures_fail():
-    text = "latch_race ss_hot: supply=1.08, rise_worst=0.0018..1.08, margin_ps=none\n"
-    with pytest.raises(crossings.CrossingError, match="not measured"):
-        crossings.figure_value(text, "latch_race", "ss_hot", "margin_ps")
-    with pytest.raises(crossings.CrossingError, match="more than one value"):
-        crossings.figure_value(text, "latch_race", "ss_hot", "rise_worst")
+def test_unmeasured_row_and_garbled_value_fail():
+    text = "row latch_race, not measured: 1 of 1 runs gave no value\nrow crossing, met: none V (at most 0.15) at x\n"
+    with pytest.raises(crossings.CrossingError, match="gave no value"):
+        crossings.verdict(text, "latch_race")
+    with pytest.raises(crossings.CrossingError, match="no number"):
+        crossings.verdict(text, "crossing")
 
 
 def test_fault_line_is_its_reason():
-    text = "latch_race ss_hot: ngspice: error: the latch missed at the first delay of the search; see run.log\n"
-    with pytest.raises(crossings.CrossingError, match="missed at the first delay"):
-        crossings.figure_value(text, "latch_race", "ss_hot", "margin_ps")
+    text = ("latch_race ss_hot: ngspice: error: the latch missed at the first delay of the search; see run.log\n"
+            "row latch_race, not measured: 1 of 1 runs gave no value\n")
+    rows = [{"name": "latch_race", "figure": "latch_race.margin_ps", "min": 0, "unit": "ps"}]
+    race = next(bench for bench in crossings.BENCHES if bench.name == "latch_race")
+    found = crossings.outcomes(text, 0, HOT, race, rows)
+    assert found[0].status == "failed" and "missed at the first delay" in found[0].reason
 
 
 def test_met_and_missed_read_from_signoff():
-    assert crossings.verdict(PRINTED, "crossing") == "met"
+    assert crossings.verdict(PRINTED, "crossing")[0] == "met"
     missed = PRINTED.replace("row crossing, met", "row crossing, missed")
-    assert crossings.verdict(missed, "crossing") == "missed"
-    with pytest.raises(crossings.CrossingError, match="0 verdicts"):
-        crossings.verdict(PRINTED, "latch_race")
+    assert crossings.verdict(missed, "crossing")[0] == "missed"
 
 
 def test_outcomes_of_a_run():
     found = crossings.outcomes(PRINTED, 0, HOT, DRIVER, ROWS)
     assert [(one.figure, one.value, one.status, one.budget) for one in found] == [
-        ("crossing_v", "0.06714", "met", False), ("node_dv_mv", "12.527", "met", True)]
+        ("crossing_v", "0.0671398", "met", False), ("node_dv_mv", "12.527", "met", True)]
     assert found[0].limit == "at most 0.15 V"
 
 

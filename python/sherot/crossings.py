@@ -212,32 +212,31 @@ def summary(text, bench, corner):
     return pairs
 
 
-def figure_value(text, bench, corner, figure):
-    """The printed value of one figure, as text; a missing, unmeasured or repeated figure raises CrossingError."""
-    values = summary(text, bench, corner)
-    if figure not in values:
-        raise CrossingError(f"{bench}.{figure} was not printed")
-    value = values[figure]
-    if value == "none":
-        raise CrossingError(f"{bench}.{figure} was not measured")
-    if ".." in value:
-        raise CrossingError(f"{bench}.{figure} was printed with more than one value ({value})")
-    try:
-        float(value)
-    except ValueError:
-        raise CrossingError(f"{bench}.{figure} is not a number ({value})") from None
-    return value
-
-
 def verdict(text, row):
-    """met or missed, from signoff's own line for the row; a row that was not measured raises CrossingError."""
+    """(met or missed, the printed value) from signoff's own line for the row. The value is read there because the
+    bench's result line lists only its first figures. A row that was not measured, or a value that is no number,
+    raises CrossingError."""
     found = re.findall(rf"(?m)^row {re.escape(row)}, (met|missed|not measured)(?: on the schematic)?: (.*)$", text)
     if len(found) != 1:
         raise CrossingError(f"signoff printed {len(found)} verdicts for row {row}")
     status, words = found[0]
     if status == "not measured":
         raise CrossingError(words.strip())
-    return status
+    value = words.split()[0]
+    try:
+        float(value)
+    except ValueError:
+        raise CrossingError(f"row {row} was printed with {value!r}, which is no number") from None
+    return status, value
+
+
+def fault(text, bench, corner):
+    """The bench's result line where it reports a fault rather than figures, else an empty string."""
+    try:
+        summary(text, bench, corner)
+    except CrossingError as error:
+        return str(error)
+    return ""
 
 
 def outcomes(text, returncode, crossing, bench, rows):
@@ -248,10 +247,9 @@ def outcomes(text, returncode, crossing, bench, rows):
         figure = row["figure"].partition(".")[2]
         outcome = Outcome(crossing, bench.name, figure, limit_text(row), "failed", budget=row["name"] in budgets)
         try:
-            outcome.value = figure_value(text, bench.name, crossing.name, figure)
-            outcome.status = verdict(text, row["name"])
+            outcome.status, outcome.value = verdict(text, row["name"])
         except CrossingError as error:
-            outcome.value, outcome.reason = "", str(error)
+            outcome.reason = fault(text, bench.name, crossing.name) or str(error)
         found.append(outcome)
     if returncode != 0 and all(outcome.status == "met" for outcome in found):
         for outcome in found:
@@ -324,7 +322,8 @@ def page(results, benches, seconds, run_name):
              "The latch race figure, margin_ps, is how much earlier than 0.2 ns after the falling edge at the clk pin",
              "the data may move and still be held, found to 5 ps by a stepped search in one ngspice run. The driver's",
              "node_dv_mv, the excursion of the switch source node, is held to its design budget of 50 mV.", "",
-             f"Every figure comes from the schematic (transistors with estimated wire loads), in the run of {run_name},",
+             "Every figure comes from transistors, with the core's netlist extracted from its drawn layout and every",
+             f"other block on its schematic with estimated wire loads, in the run of {run_name},",
              "one ``signoff sim`` process for each bench and crossing. A figure that was not printed, or a run that",
              "failed, is listed as failed with its reason. The CPU time is that of one ``signoff sim`` process,",
              "ngspice included.", "",
