@@ -46,3 +46,5 @@ deck at the default charge tolerance within 1.9 uV (0.002 LSB), and the INL read
 310 against 1,087 CPU-seconds (hand runs of one process each, schematic core, after the repairs to the bias and
 the low cells). The pieces of the held-code sweep differed from one process only in where each piece started,
 and the default-tolerance run stands for them here.
+The convert deck takes the same tolerance. At tt its 128 samples agree with the default tolerance within 2.4 uV
+(0.002 LSB), and the analog power reads 0.3% lower, at 235 against 694 CPU-seconds (hand runs, extracted core).
