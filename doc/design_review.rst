@@ -44,7 +44,8 @@ and the case stands in signoff/pending.
        give a median LW-DEM gain of 3.3 to 4.8 dB, short of the 6 dB stretch row.
      - misleads (stretch)
      - The expected figure is stated. The finger sigma is never raised to chase the gain.
-     - not built yet (dem_gain stretch row from the model)
+     - array bench, stretch row static_dem_gain: a median of 3.6, 3.6 and 3.3 dB at tt, slow and fast over 20
+       dies, 4 or 5 of them gaining 6 dB (extracted core); dem_gain row from the model not built yet
    * - 5
      - A share of 0.5 of seeds gaining 6 dB does not ensure a median of 6 dB (ten at 6.5 dB and ten at 2.0 dB give a
        median of 4.25 dB).

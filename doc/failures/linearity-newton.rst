@@ -48,3 +48,9 @@ the low cells). The pieces of the held-code sweep differed from one process only
 and the default-tolerance run stands for them here.
 The convert deck takes the same tolerance. At tt its 128 samples agree with the default tolerance within 2.4 uV
 (0.002 LSB), and the analog power reads 0.3% lower, at 235 against 694 CPU-seconds (hand runs, extracted core).
+
+On the extracted core the deck takes 386 CPU-seconds at tt and 650 at slow run alone, over the budget of 600 at
+slow. A charge tolerance of 1e-11 or 4e-12 took 706 and 721 s, and holds of 45 ns in place of 55 ns took 684 s,
+with the INL unchanged (0.056 LSB, hand runs at slow). The time goes into the 511 transitions, where the latches
+and drivers switch, rather than into the holds, so the slow corner stays over its budget and is listed in
+signoff/pending.

@@ -29,11 +29,45 @@ loop-breaking .ac run at each corner, by hand, on the schematic), so it needs ne
 
 ## Results
 
-@RESULTS_INTRO@
+Every figure below comes from `signoff run` in the .ci/run of commit bdeacc9 on a clean clone, on transistors
+with the core's netlist extracted from its drawn layout (capacitance only) and every other block on its
+schematic with estimated wire loads, at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The latch race holds no core, so its figure is
+schematic alone. Rows not built yet are listed in signoff/pending.
 
-@RESULTS_TABLE@
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.044 LSB | 0.040 LSB | 0.059 LSB |
+| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 64.72 uA | 64.87 uA | 64.64 uA |
+| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.063 LSB | 0.057 LSB | 0.075 LSB |
+| settling | settling.error_lsb | at most 0.5 LSB | 0.0001 LSB | 0.0005 LSB | 0.0005 LSB |
+| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 85.8 uW | | |
+| headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.5 mV | 22.8 mV | 30.0 mV |
+| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.071 V | 0.057 V | 0.079 V |
+| lsb_kick (own row) | driver.lsb_dv_mv | at most 50 mV | 15.3 mV | 13.3 mV | 21.2 mV |
+| (printed) | driver.node_dv_mv | 50 mV budget | 10.1 mV | 7.8 mV | 14.2 mV |
+| latch_race (own row, slow) | latch_race.margin_ps | at least 0 ps | | 355 ps | |
+| finger_mismatch_tt, finger_mismatch_slow (own rows) | array.finger_var, mean of 20 dies | at most 1.0e-4 (tt), 1.44e-4 (slow) | 4.83e-5 | 6.36e-5 | 3.99e-5 (printed) |
+| static_sfdr (own row) | array.sfdr_active_dbc, worst of 20 dies | at least 55 dBc | 64.1 dBc | 62.9 dBc | 64.9 dBc |
+| die_full_scale (stretch) | array.gain_error_pct, 20 dies | -4 to 4% | 0.52 to 2.46% | 0.63 to 2.94% | 0.47 to 2.20% |
+| static_dem_gain (stretch) | array.dem_gain_db, median of 20 dies | at least 6 dB | 3.57 dB (5 dies reach 6 dB) | 3.57 dB (5) | 3.30 dB (4) |
+| core_current (sherot_core.toml, own row) | core.core_ua | 60.48 to 65.52 uA | 63.71 uA | 63.86 uA | 63.63 uA |
 
-@RESULTS_NOTES@
+The headroom figure is the least of two margins: every finger's source and cascode (74.7, 64.8 and 81.6 mV at
+tt, slow and fast) and the bias's reference pair (31.5, 22.8 and 30.0 mV), which binds. The full scale sits 1.1
+to 1.4% above 64 uA. The reference pair's source runs with about 45 mV less drain voltage than a core finger's,
+and the 100 MOhm of the bench reference adds about 0.3%. The power at slow and fast is printed by the same
+bench, while the limit applies at tt alone.
+
+The array rows come from 20 mismatch samples at each corner, with the kit's threshold, mobility, width and
+length terms on every device of the extracted core, the bias and the low cells. The static SFDR is computed
+from each die's 17 unit currents by the selection rule for the specification's tone (-1 dBFS, 193 cycles in
+4096 samples). With rotation held, the worst die reads 59.2 dBc. The median gain of the rotation over held
+rotation is 3.3 to 3.6 dB, and 4 or 5 dies of 20 gain 6 dB or more, short of the dem_gain stretch row, as the
+design review expects. The spurs, agreement, logic and flow rows wait for the real-number model, the Icarus
+bench and the routed logic.
+
+The corner crossings (doc/crossings.rst, `make crossings`, commit ad061a6) met every figure at 15 crossings.
 
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
@@ -58,7 +92,29 @@ layout, so every bench that includes it simulates its extracted netlist (capacit
 
 ## CPU time
 
-@CPU@
+Each bench's CPU time at tt, run alone on one thread with `signoff sim signoff/sherot.toml BENCH --corner tt` on
+an idle machine (hand runs of commit bdeacc9 with the extracted core): ngspice's analysis time, and the CPU
+time of the whole `signoff sim` process, which adds the extraction of the core and the post script.
+
+| Bench | Runs in CI | Analysis (s) | Process (s) |
+|---|---|---|---|
+| convert | tt, slow, fast | 199 | 205 |
+| linearity | tt, slow, fast | 386 (650 at slow) | 390 (656 at slow) |
+| fullscale | tt, slow, fast, and three more for the fault crossed_top_unit | 24 | 27 |
+| settling | tt, slow, fast | 36 | 39 |
+| headroom | tt, slow, fast | 42 | 46 |
+| driver | tt, slow, fast | 13 | 16 |
+| latch_race | slow | 31 (at slow) | 32 (at slow) |
+| array | 20 samples at each of tt, slow and fast | 3.9 a sample | 4.7 a sample |
+| core (sherot_core.toml) | tt, slow, fast, with DRC, LVS and the fault fault_layout_trunk | under 1 | the whole configuration took 16 s of wall time in CI |
+
+Summed over every bench, corner, sample and fault, ngspice's analysis time in the CI run of commit bdeacc9 was
+3,000 s (50 minutes), with up to 8 processes sharing the 8 cores, so a 2-core machine needs about 25 minutes
+plus the longest single run. The whole .ci/run took 769 s (12.8 minutes) on 8 cores.
+
+The linearity bench at slow takes 650 CPU-seconds run alone, over its budget of 600. A looser charge tolerance
+(1e-11 and 4e-12) and holds of 45 ns in place of 55 ns did not cut it (706, 721 and 684 s, hand runs at slow):
+the cost lies in the 511 transitions rather than in the holds. signoff/pending lists it.
 
 ## Running
 
