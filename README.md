@@ -59,8 +59,8 @@ to 1.4% above 64 uA. The reference pair's source runs with about 45 mV less drai
 and the 100 MOhm of the bench reference adds about 0.3%. The power at slow and fast is printed by the same
 bench, while the limit applies at tt alone.
 
-The array rows come from 20 mismatch samples at each corner, with the kit's threshold, mobility, width and
-length terms on every device of the extracted core, the bias and the low cells. The static SFDR is computed
+The array rows come from 20 mismatch samples at each corner, with the kit's mismatch models on every device of
+the extracted core, the bias and the low cells. The static SFDR is computed
 from each die's 17 unit currents by the selection rule for the specification's tone (-1 dBFS, 193 cycles in
 4096 samples). With rotation held, the worst die reads 59.2 dBc. The median gain of the rotation over held
 rotation is 3.3 to 3.6 dB, and 4 or 5 dies of 20 gain 6 dB or more, short of the dem_gain stretch row, as the
@@ -71,7 +71,8 @@ The corner crossings (doc/crossings.rst, `make crossings`, commit ad061a6) met e
 
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
-The plot is made by `make convert` from the convert bench at tt.
+The plot is made by `make convert` from the convert bench at tt. The one shown was drawn by the same plot
+code from the samples of the CI run of commit bdeacc9 (extracted core).
 
 ## Drawn core
 
