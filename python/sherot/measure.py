@@ -20,13 +20,17 @@ def fitted_error(path):
     return abs(linearity.worst(linearity.line_errors(codes, [value for _, value in table])))
 
 
+def worst_inl(by_code):
+    """Largest endpoint |INL| of a transfer given as {code: output} over every code."""
+    return abs(linearity.worst(linearity.endpoint_inl([by_code[code] for code in range(CODES)])))
+
+
 def inl(path):
     table = record.read_columns(path, CODES)
     codes = [round(code) for code, _ in table]
     if sorted(codes) != list(range(CODES)) or any(abs(code - exact) > 1e-3 for code, (exact, _) in zip(codes, table)):
         raise record.RecordError(f"{path}: the codes are not 0 to {CODES - 1}, each once")
-    values = dict(zip(codes, (value for _, value in table)))
-    return abs(linearity.worst(linearity.endpoint_inl([values[code] for code in range(CODES)])))
+    return worst_inl(dict(zip(codes, (value for _, value in table))))
 
 
 def held_inl(path):
@@ -35,8 +39,7 @@ def held_inl(path):
         rows = staircase.samples(times, values, staircase.schedule(0, CODES - 1))
     except ValueError as error:
         raise record.RecordError(f"{path}: {error}") from None
-    transfer = dict(rows)
-    return abs(linearity.worst(linearity.endpoint_inl([transfer[code] for code in range(CODES)])))
+    return worst_inl(dict(rows))
 
 
 FIGURES = {"fit": ("max_error_lsb", fitted_error), "inl": ("inl_lsb", inl), "held": ("inl_lsb", held_inl)}
