@@ -5,7 +5,10 @@ PYTHON := PYTHONPATH=python python3
 PYTHON_EXE ?= python3
 CORE_GDS := build/gds/sherot_core.gds
 
-all: logic layout
+MODEL := build/model/Vsherot_model_bench
+MODEL_SOURCES := model/sherot_model_bench.sv model/sherot_model.sv rtl/sherot_logic.sv
+
+all: logic layout model
 
 logic: $(LOGIC_LIB)
 
@@ -17,6 +20,14 @@ $(LOGIC_LIB): $(RTL)
 	mkdir -p build/logic
 	cd build/logic && ngspice vlnggen -- -Wall --top-module sherot_cosim $(abspath $(RTL)) < /dev/null
 	mv build/logic/.so $@
+
+model: $(MODEL)
+
+# the model bench runs this binary three times for each die
+$(MODEL): $(MODEL_SOURCES)
+	rm -rf build/model
+	verilator --binary --timing -O3 -Wno-fatal -Wno-ZERODLY --top-module sherot_model_bench \
+		--Mdir build/model $(MODEL_SOURCES) > /dev/null
 
 layout: $(CORE_GDS)
 
@@ -43,11 +54,11 @@ convert: logic layout
 crossings: logic layout
 	$(PYTHON) -m sherot.crossings
 
-test: logic layout
+test: logic layout model
 	python3 -m pytest -q
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all logic layout convert crossings test clean
+.PHONY: all logic model layout convert crossings test clean

@@ -109,18 +109,21 @@ module sherot_model #(
     // that the register launched half a period earlier. After the delay the
     // output follows one pole, held over each step at its value mid-step, so
     // that the staircase keeps the exponential's area. It is left at the
-    // target once 25 time constants have passed.
-    localparam real SETTLED_TIME_CONSTANTS = 25.0;
+    // target once 20 time constants have passed.
+    localparam real SETTLED_TIME_CONSTANTS = 20.0;
     logic settling = 1'b0;
 
     initial vout = 0.0;
+
+    // a busy step process would miss the edge without a word
+    always @(posedge clk)
+        if (settling)
+            $fatal(1, "a rising edge came before the output had settled");
 
     always @(posedge clk) begin : edge_step
         real target;
         real start_value;
         integer steps;
-        if (settling)
-            $fatal(1, "a rising edge came before the output had settled");
         target = settled(sel_top, sel_mid, sel_lsb);
         steps = $rtoi(SETTLED_TIME_CONSTANTS * time_constant_ns / STEP_NS) + 1;
         settling = 1'b1;

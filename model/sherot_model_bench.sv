@@ -3,7 +3,7 @@
 module sherot_model_bench;
 
     localparam real PERIOD_NS = 250.0;
-    localparam real STEP_NS = 0.25;
+    localparam real STEP_NS = 0.5;
     localparam integer MAX_SAMPLES = 8192;
 
     logic       clk = 1'b1;
