@@ -39,6 +39,10 @@ convert: logic layout
 	signoff sim signoff/sherot.toml convert --corner tt
 	$(PYTHON) -m sherot.plot build/signoff/sherot.sim.convert/spec/convert/tt/samples.txt doc/convert_tt.png
 
+# the routed logic and its figures; in CI the flow bench runs it
+flow:
+	$(PYTHON) -m sherot.flow
+
 # the corner crossings, outside CI, run three at a time
 crossings: logic layout
 	$(PYTHON) -m sherot.crossings
@@ -50,4 +54,4 @@ test: logic layout
 clean:
 	rm -rf build
 
-.PHONY: all logic layout convert crossings test clean
+.PHONY: all logic layout convert flow crossings test clean
