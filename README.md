@@ -64,8 +64,8 @@ the extracted core, the bias and the low cells. The static SFDR is computed
 from each die's 17 unit currents by the selection rule for the specification's tone (-1 dBFS, 193 cycles in
 4096 samples). With rotation held, the worst die reads 59.2 dBc. The median gain of the rotation over held
 rotation is 3.3 to 3.6 dB, and 4 or 5 dies of 20 gain 6 dB or more, short of the dem_gain stretch row, as the
-design review expects. The spurs, agreement, logic and flow rows wait for the real-number model, the Icarus
-bench and the routed logic.
+design review expects. The spurs, agreement and flow rows wait for the benches of the real-number model and for
+the routed logic.
 
 The corner crossings (doc/crossings.rst, `make crossings`, commit ad061a6) met every figure at 15 crossings.
 
@@ -141,6 +141,7 @@ temperature ranges allow, outside CI, and writes doc/crossings.rst.
 | `signoff` | the project's sign-off, which this project needs: runs the benches at every corner, checks the drawn core (DRC, LVS, extraction) and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every transistor bench, with the kit's PSP models through OSDI |
 | Verilator | the logic, compiled by ngspice's vlnggen for d_cosim |
+| Icarus Verilog 13 | the logic bench: the logic with the real-number model |
 | KLayout with its Python module | the core's layout script with the kit's PCells, and the picture of the core |
 | Magic and netgen | extraction and LVS of the core, run by signoff |
 | Python 3.11 with NumPy and pytest | measurement code (python/sherot) and its tests; matplotlib for the plot of `make convert` |
@@ -153,7 +154,7 @@ temperature ranges allow, outside CI, and writes doc/crossings.rst.
 | spice/ | one SPICE subcircuit for each analog block, the retiming group sherot_retiming.spice and the analog top sherot_analog.spice |
 | layout/ | the core's KLayout script and its picture script |
 | rtl/ | the logic (sherot_logic.sv) and its d_cosim wrapper (sherot_cosim.sv) |
-| bench/ | ngspice testbench decks and their includes |
+| bench/ | ngspice testbench decks and their includes, and the logic bench |
 | python/sherot/ | stimulus, line fit, INL, SFDR, unit figures, record checks and the crossings run |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sherot.toml, the locked limits sherot.limits.toml, sherot_core.toml, and the open items in pending |
@@ -181,7 +182,20 @@ so that its nets keep their names after extraction.
 | driver | one latch driving top unit 0 and the three low cells through drivers of their own, both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of top unit 0's source node), lsb_dv_mv (largest excursion of a low cell's source node) |
 | latch_race | one latch with 16 more as clock load and a driver as its load; data to 1.32 V through 2 kOhm with 0.2 ns edges, rising after one falling clock edge and falling after the next, its delay stepped down from 0.6 ns in 100, 20 and 5 ps to the first miss | margin_ps (0.2 ns less the earliest delay still held) |
 | array | bias, core, low cells and load at the top level; hold 0 with every unit on outn, then each of the 17 units alone on outp for 150 ns, gates through 2 kOhm with 1 ns edges | finger_var, gain_error_pct, sfdr_active_dbc, sfdr_held_dbc and dem_gain_db (post script python/sherot/units.py; static SFDR of the die's currents by the selection rule, -1 dBFS, 193 cycles in 4096 samples) |
+| logic (Icarus) | reset with unknown code and dem_en, then every code 0 to 511 with rotation active and again with it held, one code a period | failures (codes whose selection or settled model output is wrong, and reset checks whose selection is not all zero), reset_unknowns (unknown output bits under and just after reset) |
 | core (sherot_core.toml) | the core alone with its gates from bench sources through 1 kOhm, the bias and load around it, all units to outp then to outn, as operating points | core_ua |
+
+The logic bench, bench/sherot_logic_bench.sv, is a self-checking SystemVerilog testbench that signoff runs
+through Icarus (`iverilog -g2012`, `vvp -n`). It drives rtl/sherot_logic.sv and feeds its selection to the
+real-number model, which reads tests/cases/logic_equal_units.txt: equal units, loads of 4 kOhm, an output
+resistance of 1e15 Ohm, a time constant of 2 ns and a delay of 1 ns. Just after each falling edge it checks the
+count of units in each segment and the whole seven-unit pattern of both rings against the rotation rule, which
+it computes on its own. Just before the second rising edge after the register took the code, it checks that
+(vout / (4000 x 125 nA) + 511) / 2 equals the code within 1e-3 LSB. The reset test holds code and dem_en at x,
+counts unknown output bits on a named 17-bit vector (Icarus's `$isunknown` is unreliable on a concatenation),
+and stops with an error if the outputs are not unknown before reset, since the count could then see nothing.
+A missing or short parameter file, or a check that did not run its full count, ends the run with `$fatal` and
+no figure.
 
 The stimulus of the convert bench, bench/convert_codes.inc, is generated by `make bench/convert_codes.inc`
 (python/sherot/stimulus.py) and committed; so is the linearity bench's, bench/linearity_codes.inc, by
