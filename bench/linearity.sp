@@ -1,45 +1,69 @@
-sherot linearity: every code at rotation zero, latches held transparent, each code held until settled
-.param vdd=1.2 vddd=1.2
-.include ../spice/sherot_retiming.spice
-.include ../spice/sherot_analog.spice
+sherot linearity: every code at rotation zero, switch gates driven from the bench, each code held until settled
+.param vdd=1.2
+.include ../spice/sherot_bias.spice
+.include ../spice/sherot_core.spice
+.include ../spice/sherot_lsb.spice
+.include ../spice/sherot_load.spice
 
-* supplies, clock held high
+* supply
 vdda vdda 0 {vdd}
-vclk clock_source 0 {vdd}
-rclk clock_source clk 50
 
 * bench reference: 2 uA with 100 Mohm of source impedance and 2 pF of pin
 iref iref 0 2u
 rref iref 0 100meg
 cref iref 0 2p
 
-* code bits, gray order, each held until settled (python3 -m sherot.staircase)
+* code bits and their complements, gray order, each held until settled (python3 -m sherot.staircase)
 .include linearity_codes.inc
 
-* selection at rotation zero, each line through a cell's drive
-rsel_top0 bit6 sel_top0 2k
-rsel_top1 bit7 sel_top1 2k
-rsel_top2 bit7 sel_top2 2k
-rsel_top3 bit8 sel_top3 2k
-rsel_top4 bit8 sel_top4 2k
-rsel_top5 bit8 sel_top5 2k
-rsel_top6 bit8 sel_top6 2k
-rsel_mid0 bit3 sel_mid0 2k
-rsel_mid1 bit4 sel_mid1 2k
-rsel_mid2 bit4 sel_mid2 2k
-rsel_mid3 bit5 sel_mid3 2k
-rsel_mid4 bit5 sel_mid4 2k
-rsel_mid5 bit5 sel_mid5 2k
-rsel_mid6 bit5 sel_mid6 2k
-rsel_lsb0 bit0 sel_lsb0 2k
-rsel_lsb1 bit1 sel_lsb1 2k
-rsel_lsb2 bit2 sel_lsb2 2k
+* switch gates at rotation zero, each through 2 kohm
+* A static transfer needs only the gates' levels, so the bench drives them in place of the latches and
+* drivers, whose stiff nodes took five sixths of the run's CPU time.
+rgp_top0 bitb6 gp_top0 2k
+rgn_top0 bit6 gn_top0 2k
+rgp_top1 bitb7 gp_top1 2k
+rgn_top1 bit7 gn_top1 2k
+rgp_top2 bitb7 gp_top2 2k
+rgn_top2 bit7 gn_top2 2k
+rgp_top3 bitb8 gp_top3 2k
+rgn_top3 bit8 gn_top3 2k
+rgp_top4 bitb8 gp_top4 2k
+rgn_top4 bit8 gn_top4 2k
+rgp_top5 bitb8 gp_top5 2k
+rgn_top5 bit8 gn_top5 2k
+rgp_top6 bitb8 gp_top6 2k
+rgn_top6 bit8 gn_top6 2k
+rgp_mid0 bitb3 gp_mid0 2k
+rgn_mid0 bit3 gn_mid0 2k
+rgp_mid1 bitb4 gp_mid1 2k
+rgn_mid1 bit4 gn_mid1 2k
+rgp_mid2 bitb4 gp_mid2 2k
+rgn_mid2 bit4 gn_mid2 2k
+rgp_mid3 bitb5 gp_mid3 2k
+rgn_mid3 bit5 gn_mid3 2k
+rgp_mid4 bitb5 gp_mid4 2k
+rgn_mid4 bit5 gn_mid4 2k
+rgp_mid5 bitb5 gp_mid5 2k
+rgn_mid5 bit5 gn_mid5 2k
+rgp_mid6 bitb5 gp_mid6 2k
+rgn_mid6 bit5 gn_mid6 2k
+rgp_lsb0 bitb0 gp_lsb0 2k
+rgn_lsb0 bit0 gn_lsb0 2k
+rgp_lsb1 bitb1 gp_lsb1 2k
+rgn_lsb1 bit1 gn_lsb1 2k
+rgp_lsb2 bitb2 gp_lsb2 2k
+rgn_lsb2 bit2 gn_lsb2 2k
 
-* converter and next stage
-xdut vdda 0 iref clk
-+ sel_top0 sel_top1 sel_top2 sel_top3 sel_top4 sel_top5 sel_top6
-+ sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
-+ sel_lsb0 sel_lsb1 sel_lsb2 outp outn sherot_analog
+* current cells
+xbias vdda 0 iref vbp vbpc sherot_bias
+xcore vdda vbp vbpc outp outn
++ gp_top0 gp_top1 gp_top2 gp_top3 gp_top4 gp_top5 gp_top6
++ gn_top0 gn_top1 gn_top2 gn_top3 gn_top4 gn_top5 gn_top6
++ gp_mid0 gp_mid1 gp_mid2 gp_mid3 gp_mid4 gp_mid5 gp_mid6
++ gn_mid0 gn_mid1 gn_mid2 gn_mid3 gn_mid4 gn_mid5 gn_mid6 sherot_core
+xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
+
+* load and next stage
 xload 0 outp outn sherot_load
 xnext_p outp 0 cap_cmim w=25.8u l=25.8u
 xnext_n outn 0 cap_cmim w=25.8u l=25.8u

@@ -17,6 +17,9 @@ meas tran v_zero find difference at=2990n
 let error_lsb = max(abs(v_up - v_full), abs(v_down - v_zero))*511/(v_full - v_zero)
 print error_lsb
 
+* both steps for the datasheet's plot
+wrdata steps.txt difference
+
 rusage time
 .endc
 .end

@@ -115,7 +115,8 @@ module sherot_model #(
 
     initial vout = 0.0;
 
-    // a busy step process would miss the edge without a word
+    // a busy step process would miss the edge without a word, and the flag
+    // changes after the edge, so the check reads the state before it
     always @(posedge clk)
         if (settling)
             $fatal(1, "a rising edge came before the output had settled");
@@ -126,7 +127,7 @@ module sherot_model #(
         integer steps;
         target = settled(sel_top, sel_mid, sel_lsb);
         steps = $rtoi(SETTLED_TIME_CONSTANTS * time_constant_ns / STEP_NS) + 1;
-        settling = 1'b1;
+        settling <= 1'b1;
         #(delay_ns);
         start_value = vout;
         for (int step = 0; step < steps; step++) begin
@@ -134,7 +135,7 @@ module sherot_model #(
             #(STEP_NS);
         end
         vout = target;
-        settling = 1'b0;
+        settling <= 1'b0;
     end
 
 endmodule

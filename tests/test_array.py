@@ -1,12 +1,7 @@
-import re
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from sherot import record, spectrum, units
-
-CASES = Path(__file__).parent / "cases"
+from sherot import spectrum, units
 
 
 def rtl_rotate(ring, amount):
@@ -82,54 +77,6 @@ def test_a_planted_top_unit_error_lowers_sfdr_and_rotation_recovers_part():
     assert values["dem_gain_db"] == pytest.approx(values["sfdr_active_dbc"] - values["sfdr_held_dbc"])
 
 
-def write_wave(path, readings, between=True):
-    rows = [(0.0, readings[0])]
-    for index, reading in enumerate(readings):
-        end = units.HOLD * (index + 1)
-        if between:
-            rows.append((end - units.HOLD / 2, reading * 0.97))
-        rows.append((end, reading))
-    path.write_text("".join(f" {time:.10e}  {value:.10e} \n" for time, value in rows))
-    return path
-
-
-def test_units_are_read_as_steps_over_hold_0(tmp_path):
-    leakage = 40e-12
-    readings = [leakage] + [leakage + 1.001 * units.NOMINAL[name] for name in units.UNITS]
-    currents = units.read_units(write_wave(tmp_path / "wave.txt", readings))
-    assert list(currents) == units.UNITS
-    for name in units.UNITS:
-        assert currents[name] == pytest.approx(1.001 * units.NOMINAL[name], rel=1e-9)
-
-
-def test_the_bench_prints_its_figures(tmp_path, capsys):
-    readings = [0.0] + [units.NOMINAL[name] for name in units.UNITS]
-    assert units.main([str(write_wave(tmp_path / "wave.txt", readings))]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert "finger_var = 0.0000e+00" in lines
-    assert "gain_error_pct = 0.0000" in lines
-    assert [line.split(" = ")[0] for line in lines if " = " in line] == list(units.FORMATS)
-
-
-def test_a_record_without_the_last_unit_fails(capsys):
-    path = CASES / "array_wave_short.txt"
-    with pytest.raises(record.RecordError, match="no time point at 2.7000e-06"):
-        units.read_units(path)
-    assert units.main([str(path)]) == 1
-    assert "error:" in capsys.readouterr().err
-
-
-def test_a_garbled_record_fails(capsys):
-    path = CASES / "array_wave_garbled.txt"
-    with pytest.raises(record.RecordError, match=":10: expected two numbers"):
-        units.read_units(path)
-    assert units.main([str(path)]) == 1
-
-
-def test_a_missing_record_fails(tmp_path):
-    assert units.main([str(tmp_path / "wave.txt")]) == 1
-
-
 def test_a_missing_unit_or_dead_middle_units_are_refused():
     currents = dict(units.NOMINAL)
     del currents["top6"]
@@ -138,14 +85,3 @@ def test_a_missing_unit_or_dead_middle_units_are_refused():
     currents = {name: 0.0 for name in units.UNITS}
     with pytest.raises(ValueError, match="no current"):
         units.figures(currents)
-
-
-def test_the_deck_holds_each_unit_where_the_post_script_reads_it():
-    deck = (Path(__file__).parents[1] / "bench" / "array.sp").read_text()
-    hold = re.search(r"(?m)^\.param .*\bhold=(\d+)n\b", deck)
-    stop = re.search(r"(?m)^tran \S+ (\d+)n$", deck)
-    assert hold and float(hold[1]) * 1e-9 == pytest.approx(units.HOLD)
-    assert stop and float(stop[1]) * 1e-9 == pytest.approx(units.HOLD * (len(units.UNITS) + 1))
-    order = re.findall(r"(?m)^xsteer_(\w+) gp_(\w+) gn_(\w+) steer hold_number=(\d+)$", deck)
-    assert [(name, int(number)) for name, gp, gn, number in order if gp == gn == name] == [
-        (name, number) for number, name in enumerate(units.UNITS, 1)]

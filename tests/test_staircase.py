@@ -31,6 +31,18 @@ def test_sources_hold_each_code_up_to_its_sample():
         assert changes == pytest.approx(expected)
 
 
+def test_complements_move_with_their_bits():
+    plain = staircase.sources(5, 9, level="1.2")
+    complement = staircase.sources(5, 9, level="1.2", inverted=True)
+    assert complement[0] == "vbitb0 bitb0 0 pwl("
+    flip = {"1.2": "0", "0": "1.2"}
+    for line, other in zip(plain, complement):
+        if line.startswith("+ ") and line != "+ )":
+            words, others = line.split()[1:], other.split()[1:]
+            assert others[::2] == words[::2]
+            assert others[1::2] == [flip[word] for word in words[1::2]]
+
+
 def test_samples_need_a_time_point_at_each_sample():
     rows = [(0, 1e-9), (1, 2e-9)]
     assert staircase.samples([0, 1e-9, 1.5e-9, 2e-9], [0, 1, 5, 2], rows) == [(0, 1), (1, 2)]

@@ -134,6 +134,8 @@ def settling(times, waves, start):
     difference = waves["outp"] - waves["outn"]
     before = float(np.interp(start, times, difference))
     after = float(np.interp(start + HOLD - 0.5e-9, times, difference))
+    if abs(after - before) < 0.1:
+        raise ValueError(f"the full-scale step moves the output by {after - before:.3g} V only")
     window = (times >= start) & (times <= start + HOLD)
     span_times, span = times[window], (difference[window] - before) / (after - before)
 
@@ -188,28 +190,53 @@ def parameter_lines(model):
     return lines
 
 
-def run_model(program, folder, name, cycles, dem_en):
-    codes = folder / f"codes_{cycles}.txt"
-    if not codes.is_file():
-        codes.write_text("\n".join(map(str, units.tone_codes(cycles=cycles))) + "\n")
+def run_model(program, folder, name, codes, dem_en):
+    """The model's record of `codes` (period average and settled value of each sample), run on the die's
+    parameters.txt in `folder`."""
+    code_path = folder / f"codes_{name}.txt"
+    code_path.write_text("\n".join(map(str, codes)) + "\n")
     output = folder / f"model_{name}.txt"
-    command = [str(program), f"+parameters={folder / 'parameters.txt'}", f"+codes={codes}",
-               f"+samples={units.SAMPLES}", f"+dem_en={dem_en}", f"+record={output}"]
+    command = [str(program), f"+parameters={folder / 'parameters.txt'}", f"+codes={code_path}",
+               f"+samples={len(codes)}", f"+dem_en={dem_en}", f"+record={output}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"the model stopped on the {name} record (exit {result.returncode})")
-    table = record.read_columns(output, units.SAMPLES, columns=3)
+    table = record.read_columns(output, len(codes), columns=3)
     for expected, row in enumerate(table):
         if row[0] != expected:
             raise record.RecordError(f"{output}: row {expected + 1} is numbered {row[0]:g}")
     return np.array([row[1] for row in table]), np.array([row[2] for row in table])
 
 
-def figures(model, by_name, records):
-    lsb = (by_name["full"]["outp"] - by_name["full"]["outn"] - by_name["zero"]["outp"] + by_name["zero"]["outn"]) / FULL_CODE
+def run_blocks(header, netlist, folder):
+    """Runs the blocks of one die in `folder` and writes the model's parameters.txt there; returns the
+    parameters and the array's readings by hold name."""
+    rows = holds()
+    (folder / "blocks.sp").write_text(deck(header, netlist, folder, rows))
+    result = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "blocks.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if "rror" in line or "too small" in line or "aborted" in line]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"the blocks' run failed: {failed[0] if failed else f'exit {result.returncode}'}")
+    times, waves = read_blocks(folder / "blocks.txt", len(rows) * HOLD)
+    model, by_name = parameters(rows, readings(times, waves, len(rows)), times, waves)
+    (folder / "parameters.txt").write_text("\n".join(parameter_lines(model)) + "\n")
+    return model, by_name
+
+
+def differential_lsb(by_name):
+    """The die's own differential LSB, (V(511) - V(0)) / 511, from the array's readings."""
+    full, zero = by_name["full"], by_name["zero"]
+    lsb = (full["outp"] - full["outn"] - zero["outp"] + zero["outn"]) / FULL_CODE
     if not lsb > 0:
         raise ValueError(f"the differential LSB reads {lsb:.3g} V, not positive")
+    return lsb
+
+
+def figures(model, by_name, records):
+    lsb = differential_lsb(by_name)
     average, settled = records["active"]
     errors = [abs(by_name[f"sample {sample}"]["outp"] - by_name[f"sample {sample}"]["outn"] - settled[sample]) / lsb
               for sample in STATIC_SAMPLES]
@@ -259,20 +286,10 @@ def main(arguments):
     if not program.is_file():
         print(f"error: no model at {program}; run make model", file=sys.stderr)
         return 1
-    rows = holds()
-    (folder / "blocks.sp").write_text(deck(header, netlist, folder, rows))
-    result = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "blocks.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if "rror" in line or "too small" in line or "aborted" in line]
-    if result.returncode != 0 or failed:
-        print(f"error: the blocks' run failed: {failed[0] if failed else f'exit {result.returncode}'}", file=sys.stderr)
-        return 1
     try:
-        times, waves = read_blocks(folder / "blocks.txt", len(rows) * HOLD)
-        model, by_name = parameters(rows, readings(times, waves, len(rows)), times, waves)
-        (folder / "parameters.txt").write_text("\n".join(parameter_lines(model)) + "\n")
-        records = {name: run_model(program, folder, name, cycles, dem_en) for name, cycles, dem_en in TONES}
+        model, by_name = run_blocks(header, netlist, folder)
+        records = {name: run_model(program, folder, name, units.tone_codes(cycles=cycles), dem_en)
+                   for name, cycles, dem_en in TONES}
         values = figures(model, by_name, records)
     except (record.RecordError, ValueError, RuntimeError) as failure:
         print(f"error: {failure}", file=sys.stderr)

@@ -1,20 +1,12 @@
-"""Figures of one die's unit currents, from the array bench.
-
-usage: python3 -m sherot.units WAVE
-WAVE holds the current into the outp load (time, current) of bench/array.sp. Hold 0 has every unit on outn,
-and hold k + 1 has unit UNITS[k] alone on outp; each unit is read as its step over hold 0 at the close of its
-hold. Prints finger_var, gain_error_pct, sfdr_active_dbc, sfdr_held_dbc and dem_gain_db.
-"""
+"""The unit selection rule, the tone, and the static figures of one die's unit currents."""
 
 import math
-import sys
 
 import numpy as np
 
-from . import record, spectrum, staircase
+from . import spectrum
 
 UNITS = ["lsb0", "lsb1", "lsb2"] + [f"mid{unit}" for unit in range(7)] + [f"top{unit}" for unit in range(7)]
-HOLD = 150e-9
 NOMINAL = {"lsb0": 0.125e-6, "lsb1": 0.25e-6, "lsb2": 0.5e-6,
            **{f"mid{unit}": 1e-6 for unit in range(7)}, **{f"top{unit}": 8e-6 for unit in range(7)}}
 FULL_SCALE = sum(NOMINAL.values())
@@ -57,17 +49,6 @@ def output(currents, codes, rotation=True):
     return np.array([sum(currents[name] for name in selection(code, rotation)) for code in codes])
 
 
-def read_units(path):
-    """Each unit's step over hold 0, by name, from the bench's waveform."""
-    times, values = record.read_wave(path)
-    try:
-        rows = [(index, HOLD * (index + 1)) for index in range(len(UNITS) + 1)]
-        readings = [value for _, value in staircase.samples(times, values, rows)]
-    except ValueError as error:
-        raise record.RecordError(f"{path}: {error}") from None
-    return {name: reading - readings[0] for name, reading in zip(UNITS, readings[1:])}
-
-
 def figures(currents):
     missing = [name for name in UNITS if name not in currents]
     if missing:
@@ -85,27 +66,3 @@ def figures(currents):
         "sfdr_held_dbc": held,
         "dem_gain_db": active - held,
     }
-
-
-FORMATS = {"finger_var": "{:.4e}", "gain_error_pct": "{:.4f}", "sfdr_active_dbc": "{:.2f}",
-           "sfdr_held_dbc": "{:.2f}", "dem_gain_db": "{:.2f}"}
-
-
-def main(arguments):
-    if len(arguments) != 1:
-        print(__doc__.strip().split("\n")[2], file=sys.stderr)
-        return 2
-    try:
-        currents = read_units(arguments[0])
-        values = figures(currents)
-    except (record.RecordError, ValueError) as failure:
-        print(f"error: {failure}", file=sys.stderr)
-        return 1
-    print("unit currents (uA): " + " ".join(f"{name} {1e6 * currents[name]:.5f}" for name in UNITS))
-    for name, value in values.items():
-        print(f"{name} = {FORMATS[name].format(value)}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,155 @@
+"""The datasheet's curves, drawn from the records of a signoff run.
+
+usage: python3 -m sherot.curves SPEC DOC
+SPEC is the run's spec folder (build/signoff/sherot/spec after `signoff run signoff/sherot.toml`); the PNGs go
+to DOC: transfer.png (transfer error and INL of the linearity bench at each corner), spectrum_tt.png (the model's
+spectrum of the worst die at tt, rotation active and held), sfdr_dies.png (the model's SFDR of every die at each
+corner) and settling_tt.png (the settling bench's steps at tt).
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import linearity, measure, record, spectrum, staircase, units
+
+CORNERS = ["tt", "slow", "fast"]
+NOMINAL_LSB = 2 * 4000 * 0.125e-6
+SETTLING_EDGES = [(1500e-9, "0 to 511"), (2250e-9, "511 to 0")]
+
+
+def transfer(path):
+    """Outputs of the linearity bench by code, from its waveform."""
+    times, values = record.read_wave(path)
+    rows = staircase.samples(times, values, staircase.schedule(0, measure.CODES - 1))
+    by_code = dict(rows)
+    return np.array([by_code[code] for code in range(measure.CODES)])
+
+
+def dies(folder, corner):
+    """(sample number, model record folder) of every die of a corner, in sample order."""
+    found = []
+    for path in Path(folder).glob(f"{corner}_sample_*"):
+        match = re.fullmatch(rf"{corner}_sample_(\d+)", path.name)
+        if match:
+            found.append((int(match[1]), path))
+    if not found:
+        raise record.RecordError(f"{folder}: no samples at {corner}")
+    return sorted(found)
+
+
+def die_sfdr(path):
+    """SFDR of a die's model records: 193 cycles with rotation active and held."""
+    active = [value for value, _ in read_model(path / "model_active.txt")]
+    held = [value for value, _ in read_model(path / "model_held.txt")]
+    return spectrum.sfdr(active, units.CYCLES), spectrum.sfdr(held, units.CYCLES)
+
+
+def read_model(path):
+    table = record.read_columns(path, units.SAMPLES, columns=3)
+    return [(average, settled) for _, average, settled in table]
+
+
+def power_dbc(values):
+    power = np.abs(np.fft.rfft(np.asarray(values, float))) ** 2
+    power[0] = 0.0
+    return 10 * np.log10(np.maximum(power / power.max(), 1e-30))
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print(__doc__.strip().split("\n")[2], file=sys.stderr)
+        return 2
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    spec, doc = Path(arguments[0]), Path(arguments[1])
+    try:
+        curves = {corner: transfer(spec / "linearity" / corner / "wave.txt") for corner in CORNERS}
+        sfdr = {corner: [(sample, *die_sfdr(path)) for sample, path in dies(spec / "model", corner)]
+                for corner in CORNERS}
+        worst_sample, _ = spectrum.worst({sample: active for sample, active, _ in sfdr["tt"]})
+        worst = dict(dies(spec / "model", "tt"))[worst_sample]
+        active = [value for value, _ in read_model(worst / "model_active.txt")]
+        held = [value for value, _ in read_model(worst / "model_held.txt")]
+        times, steps = record.read_wave(spec / "settling" / "tt" / "steps.txt")
+    except (record.RecordError, ValueError, KeyError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+    # transfer error and INL
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    codes = np.arange(measure.CODES)
+    for corner, values in curves.items():
+        lsb = (values[-1] - values[0]) / (measure.CODES - 1)
+        top.plot(codes, (values - values[0]) / NOMINAL_LSB - codes, linewidth=0.8, label=corner)
+        bottom.plot(codes, linearity.endpoint_inl(values), linewidth=0.8,
+                    label=f"{corner}, LSB {1e3 * lsb:.4f} mV")
+    top.set_ylabel("error from 1 mV/code (LSB)")
+    top.legend(fontsize=8)
+    bottom.set_ylabel("endpoint INL (LSB)")
+    bottom.set_xlabel("code (rotation held)")
+    bottom.legend(fontsize=8)
+    top.set_title("linearity bench, extracted core, mismatch off", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(doc / "transfer.png", dpi=80)
+    pyplot.close(figure)
+
+    # spectrum of the worst die
+    figure, axis = pyplot.subplots(figsize=(7, 3.8))
+    bins = np.arange(units.SAMPLES // 2 + 1)
+    axis.plot(bins, power_dbc(held), linewidth=0.6, color="tab:orange",
+              label=f"rotation held, SFDR {spectrum.sfdr(held, units.CYCLES):.1f} dBc")
+    axis.plot(bins, power_dbc(active), linewidth=0.6, color="tab:blue",
+              label=f"rotation active, SFDR {spectrum.sfdr(active, units.CYCLES):.1f} dBc")
+    axis.set_ylim(-130, 5)
+    axis.set_xlabel("bin (4096 samples, tone in bin 193)")
+    axis.set_ylabel("power (dBc)")
+    axis.legend(fontsize=8, loc="upper right")
+    axis.set_title(f"model, worst of {len(sfdr['tt'])} dies at tt (sample {worst_sample}), period averages", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(doc / "spectrum_tt.png", dpi=80)
+    pyplot.close(figure)
+
+    # SFDR of every die
+    figure, axis = pyplot.subplots(figsize=(7, 3.8))
+    for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
+        samples = np.array([row[0] for row in sfdr[corner]])
+        axis.plot(samples + offset, [row[1] for row in sfdr[corner]], "o", markersize=4, label=f"{corner}, active")
+        axis.plot(samples + offset, [row[2] for row in sfdr[corner]], "x", markersize=4, label=f"{corner}, held")
+    axis.axhline(55, color="gray", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("sample (die)")
+    axis.set_ylabel("SFDR (dBc)")
+    axis.legend(fontsize=7, ncol=3)
+    axis.set_title("model, -1 dBFS tone of 193 cycles in 4096 samples", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(doc / "sfdr_dies.png", dpi=80)
+    pyplot.close(figure)
+
+    # settling steps
+    times, steps = np.array(times), np.array(steps)
+    full = float(np.interp(2240e-9, times, steps))
+    zero = float(np.interp(2990e-9, times, steps))
+    lsb = (full - zero) / 511
+    figure, axis = pyplot.subplots(figsize=(7, 3.8))
+    for (edge, label), final in zip(SETTLING_EDGES, (full, zero)):
+        window = (times >= edge - 10e-9) & (times <= edge + 150e-9)
+        axis.plot(1e9 * (times[window] - edge), (steps[window] - final) / lsb, linewidth=0.8, label=label)
+    axis.axvline(100, color="gray", linewidth=0.8, linestyle="--")
+    axis.set_ylim(-2, 2)
+    axis.set_xlabel("time after the rising clock edge (ns)")
+    axis.set_ylabel("error from the final value (LSB)")
+    axis.legend(fontsize=8)
+    axis.set_title("settling bench at tt, extracted core", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(doc / "settling_tt.png", dpi=80)
+    pyplot.close(figure)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from sherot import curves, spectrum, units
+
+from test_linearity import LSB_VOLTS
+from test_measure import held_wave
+
+
+def write_model(path, values):
+    path.write_text("".join(f"{index} {value:.12e} {value:.12e}\n" for index, value in enumerate(values)))
+
+
+def spec_folder(root, worst_tt=2):
+    codes = np.arange(512)
+    for corner in curves.CORNERS:
+        folder = root / "linearity" / corner
+        folder.mkdir(parents=True)
+        held_wave(folder, LSB_VOLTS * (codes + 0.1 * 4 * codes / 511 * (1 - codes / 511)))
+    tone = np.sin(2 * np.pi * units.CYCLES * np.arange(units.SAMPLES) / units.SAMPLES)
+    for corner in curves.CORNERS:
+        for sample in (1, 2, 3):
+            folder = root / "model" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            spur = 10 ** (-(70 if sample != worst_tt else 60) / 20)
+            write_model(folder / "model_active.txt", tone + spur * np.sin(2 * np.pi * 3 * units.CYCLES * np.arange(units.SAMPLES) / units.SAMPLES))
+            write_model(folder / "model_held.txt", tone + 0.01 * tone ** 3)
+    folder = root / "settling" / "tt"
+    folder.mkdir(parents=True)
+    times = np.arange(0, 3e-6, 1e-9)
+    steps = np.where((times > 1500e-9) & (times < 2250e-9), 0.25, -0.25)
+    (folder / "steps.txt").write_text("".join(f" {time:.10e} {value:.10e}\n" for time, value in zip(times, steps)))
+    return root
+
+
+def test_the_curves_are_drawn_from_a_run(tmp_path):
+    spec = spec_folder(tmp_path / "spec")
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    assert curves.main([str(spec), str(doc)]) == 0
+    for name in ("transfer.png", "spectrum_tt.png", "sfdr_dies.png", "settling_tt.png"):
+        assert (doc / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_the_worst_die_is_the_one_with_the_planted_spur(tmp_path):
+    spec = spec_folder(tmp_path / "spec", worst_tt=3)
+    readings = {sample: curves.die_sfdr(path)[0] for sample, path in curves.dies(spec / "model", "tt")}
+    assert spectrum.worst(readings) == (3, pytest.approx(60, abs=0.5))
+
+
+def test_a_run_without_a_record_fails(tmp_path, capsys):
+    spec = spec_folder(tmp_path / "spec")
+    (spec / "model" / "slow_sample_2" / "model_held.txt").unlink()
+    assert curves.main([str(spec), str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().err
