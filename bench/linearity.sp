@@ -18,7 +18,7 @@ cref iref 0 2p
 
 * switch gates at rotation zero, each through 2 kohm
 * A static transfer needs only the gates' levels, so the bench drives them in place of the latches and
-* drivers, whose stiff nodes took five sixths of the run's CPU time.
+* drivers, whose stiff nodes made each time step about ten times as costly.
 rgp_top0 bitb6 gp_top0 2k
 rgn_top0 bit6 gn_top0 2k
 rgp_top1 bitb7 gp_top1 2k

@@ -52,5 +52,15 @@ The convert deck takes the same tolerance. At tt its 128 samples agree with the 
 On the extracted core the deck takes 386 CPU-seconds at tt and 650 at slow run alone, over the budget of 600 at
 slow. A charge tolerance of 1e-11 or 4e-12 took 706 and 721 s, and holds of 45 ns in place of 55 ns took 684 s,
 with the INL unchanged (0.056 LSB, hand runs at slow). The time goes into the 511 transitions, where the latches
-and drivers switch, rather than into the holds, so the slow corner stays over its budget and is listed in
-signoff/pending.
+and drivers switch, rather than into the holds. Holding the time step under 20 ns did not cut it either
+(394 s at tt), and it moved the INL from 0.063 to 0.109 LSB.
+
+Gates driven from the bench
+---------------------------
+
+A static transfer needs only the switch gates' levels, so the bench now drives every gate from bench sources
+through 2 kOhm, with the code bits and their complements in Gray order, and leaves the latches, drivers and
+clock buffer out. Their stiff nodes made each time step about ten times as costly. The INL reads 0.0632,
+0.0564 and 0.0755 LSB at tt, slow and fast against 0.063, 0.057 and 0.075 with the latches and drivers, at
+74, 65 and 56 CPU-seconds of analysis time against 386, 650 and 373 (signoff sim of each corner, extracted
+core). The slow corner is within its budget again.
