@@ -6,8 +6,7 @@ small NumPy model of the selection rule for the mismatch figures. A second readi
 specification added case 10. A review of the first cut on the schematic, with short simulations at one corner
 each, added cases 11 to 17, and a review of the plan for the model, the array bench and the CI budget added
 cases 18 to 21. Each case below names the failing case, its severity, the fix taken into the plan,
-and the test or run of the project that covers it. "Not built yet" means that the covering part does not exist
-and the case stands in signoff/pending.
+and the test or run of the project that covers it. Every covering part is built.
 
 .. list-table::
    :header-rows: 1
@@ -37,48 +36,49 @@ and the case stands in signoff/pending.
        and then about one set of 20 seeds in seven misses 55 dBc.
      - misses a row
      - Finger sigma at most 1.0% at tt and 1.2% at slow with every kit term, about 7 um2 of gate a finger.
-     - array bench, 20 dies at tt, slow and fast (rows finger_mismatch_tt, finger_mismatch_slow and static_sfdr);
-       spurs row not built yet
+     - model bench, 20 dies at tt, slow and fast (rows finger_mismatch_tt, finger_mismatch_slow, static_sfdr
+       and spurs)
    * - 4
      - The rotation is a function of the code itself, so the converter stays static in the code. Models at 1% to 3%
        give a median LW-DEM gain of 3.3 to 4.8 dB, short of the 6 dB stretch row.
      - misleads (stretch)
      - The expected figure is stated. The finger sigma is never raised to chase the gain.
-     - array bench, stretch row static_dem_gain: a median of 3.6, 3.6 and 3.3 dB at tt, slow and fast over 20
-       dies, 4 or 5 of them gaining 6 dB (extracted core); dem_gain row from the model not built yet
+     - model bench, stretch rows dem_gain and static_dem_gain: @DEMGAIN@
    * - 5
      - A share of 0.5 of seeds gaining 6 dB does not ensure a median of 6 dB (ten at 6.5 dB and ten at 2.0 dB give a
        median of 4.25 dB).
      - misleads (stretch)
      - The bar is a share of 0.55, 11 of 20 seeds.
-     - not built yet (dem_gain row)
+     - dem_gain row (model bench), judged as the mean of a 0 or 1 figure against 0.55
    * - 6
      - Once the core is drawn the benches simulate its extracted netlist, so a fault patched into the core's
        schematic alone no longer reaches them.
      - blocks sign-off
      - A fault in a drawn block patches the schematic and the layout script and rebuilds the GDS. The full-scale
        fault crosses gp and gn of one top unit in the analog top, which is never drawn.
-     - fault crossed_top_unit (spec:full_scale); the seven-finger fault is not built yet
+     - fault crossed_top_unit (spec:full_scale) and fault_seven_finger_unit, which patches the core's schematic
+       and layout script together and fails spec:spurs_two_dies
    * - 7
      - At the fast corner a flip-flop output can move 0.15 to 0.25 ns after the falling edge, inside the 0.2 ns that
        the slow latch needs, while no constraint bounds the logic's earliest output.
      - misleads
      - Every deck gives the d_cosim outputs 0.5 ns after the falling edge at every corner. The flow's SDC bounds the
        earliest output (see case 10 for its sign).
-     - the decks' 0.5 ns delay (bench/logic.inc); latch race run at slow; logic_hold row not built yet
+     - the decks' 0.5 ns delay (bench/logic.inc); latch race row at slow; logic_hold row (flow bench)
    * - 8
      - With mismatch off every selection of the same size gives the same current, so the agreement row cannot see
        a model that mishandles a die's unit currents.
      - misleads
      - The model bench compares one die's array at 32 codes as operating points with the model's static values.
-     - not built yet (static_error_lsb, at most 0.1 LSB)
+     - model bench, static_error_lsb, held at 0.1 LSB or less by the project's own row static_error
    * - 9
      - Three convert runs, the agreement run, 60 model samples and a spurs fault rerun add up to 45 to 60 minutes
        of CI.
      - misleads
      - Model samples of at most 15 s with the model compiled once, minutes = 45 on the long benches, and the spurs
        fault as a two-sample command fault if its rerun exceeds five minutes.
-     - CPU time of every bench recorded in the README
+     - CPU time of every bench recorded in the README; the seven-finger fault reruns two dies at tt
+       (spurs_two_dies)
    * - 10
      - A minimum output delay of +0.5 ns on sel_top, sel_mid and sel_lsb puts the hold requirement 0.5 ns before the
        falling edge. An output moving 0.30 ns after the edge then shows +0.80 ns of hold slack where the true slack
@@ -86,7 +86,7 @@ and the case stands in signoff/pending.
      - misleads
      - The SDC states ``set_output_delay -min -0.5 -clock_fall`` against clk on the three buses, and the flow
        script fails where the earliest routed output arrival after the falling edge at the pin is under 0.5 ns.
-     - not built yet (flow bench, logic_hold row)
+     - flow bench: logic_hold row, and the script fails where an output moves under 0.5 ns after the edge
    * - 11
      - The settling deck probed a device inside the core (top unit 0's finger and its saturation voltages). Once
        the core is drawn, benches simulate its extracted netlist, which is flat with renumbered devices, so those
@@ -150,7 +150,7 @@ and the case stands in signoff/pending.
      - blocks a row
      - The model takes both loads of its corner and sample from a block run, and every LSB is the die's own
        differential LSB.
-     - not built yet (model bench, static_error_lsb and agreement rows)
+     - model bench, which reads both loads of each die, and the rows static_error and agreement
    * - 19
      - With one time constant, a period average from the rising edge is a two-tap filter of the static record, so
        the 1361-cycle record stays the 193-cycle one reordered. Averaged from the falling edge instead, the 1361
@@ -158,14 +158,14 @@ and the case stands in signoff/pending.
      - misleads
      - The model's output is averaged from rising edge to rising edge, and the datasheet states that the model has
        no code-dependent dynamics unless a block run gives one.
-     - not built yet (spurs and spurs_1361 rows)
+     - spurs and spurs_1361 rows; the datasheet's note on the model's dynamics
    * - 20
      - The plan's items add to about 3,900 CPU-s, and the array and model benches would read the same 17 units of
        the same dies twice.
      - misleads
      - The summed CPU of all benches stays under one hour. The unit bench is gone, and the model bench will absorb
        the array bench.
-     - the README's CPU table; the model bench is not built yet
+     - the README's CPU table; the model bench reads each die once and the array bench is gone
    * - 21
      - The seven middle units of one die give a sigma that spreads by about 29% from die to die. At 0.72% one of 20
        dies reads over 1.0% with 78% probability, so a correct design would print unmet.

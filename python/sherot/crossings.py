@@ -72,7 +72,7 @@ BENCHES = (
     Bench("driver", ("clock buffer", "latch", "driver", "bias", "core", "lsb cells", "load"),
           rows=("crossing", "lsb_kick"), budgets=(Budget("node_dv_budget", "driver.node_dv_mv", 50, "mV"),)),
     Bench("headroom", ("clock buffer", "latch", "driver", "bias", "core", "lsb cells", "load"), rows=("headroom",)),
-    Bench("array", ("bias", "core", "lsb cells", "load"), rows=("die_full_scale", "static_sfdr")),
+    Bench("model", ("bias", "core", "lsb cells", "load"), rows=("die_full_scale", "static_sfdr", "spurs", "static_error")),
     Bench("latch_race", ("clock buffer", "latch", "driver"), rows=("latch_race",)),
     Bench("fullscale", ("logic", "clock buffer", "latch", "driver", "bias", "core", "lsb cells", "load"),
           rows=("full_scale",)),
