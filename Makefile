@@ -54,6 +54,11 @@ convert: logic layout
 flow:
 	$(PYTHON) -m sherot.flow
 
+# the datasheet's curves from the records of a signoff run
+SPEC ?= build/signoff/sherot/spec
+curves:
+	$(PYTHON) -m sherot.curves $(SPEC) doc
+
 # the corner crossings, outside CI, run three at a time
 crossings: logic layout
 	$(PYTHON) -m sherot.crossings
@@ -65,4 +70,4 @@ test: logic layout model
 clean:
 	rm -rf build
 
-.PHONY: all logic model layout convert flow crossings test clean
+.PHONY: all logic model layout convert flow curves crossings test clean

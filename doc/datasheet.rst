@@ -252,7 +252,8 @@ one rising edge to the next, which is the held waveform that a reconstruction fi
 The model has one time constant and no code-dependent dynamics, so the 1361-cycle figure differs from the
 193-cycle one only by the hold and the settling. The block runs show one code-dependent term that the model
 leaves out: the bias nodes recover from a switching edge over some hundreds of nanoseconds, and readings 150 ns
-after a large step still move by about 10 uV (0.01 LSB).
+after a large step still moved by up to 8 uV over their last 50 ns (under 0.01 LSB) in a hand run of the
+blocks at tt.
 
 LW-DEM lifts the worst die's SFDR by about 3 dB at every corner, and its median gain over held rotation is 3.2
 to 3.6 dB, with 4 or 5 dies of 20 gaining 6 dB or more. The dem_gain stretch row, which asks for 11 of 20, is
@@ -265,7 +266,7 @@ Transfer and settling
 .. image:: transfer.png
 
 The upper plot gives each corner's transfer against a nominal 1 mV a code. The gain follows the rppd loads,
-about 9% high at slow and 8% low at fast. The lower plot gives the endpoint INL of the linearity bench, whose
+about 9% high at slow and 9% low at fast. The lower plot gives the endpoint INL of the linearity bench, whose
 every code is held at rotation zero until settled, with the switch gates driven from bench sources through
 2 kOhm.
 
@@ -310,8 +311,9 @@ Known limits
   pin, as stated above.
 - No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, and
   no .noise estimate has been made.
-- The crossings of the supply, temperature and process ranges (doc/crossings.rst) were run once outside CI, on
-  the benches as they stood before the model bench replaced the array bench.
+- The crossings of the process, supply, temperature and passives ranges beyond the three corners were run once
+  outside CI (doc/crossings.rst, ``make crossings`` at commit e3a2c6d): the driver, headroom, model, latch race
+  and full-scale benches met all 150 figures at 15 crossings, the model bench with one die without mismatch.
 - signoff/pending lists no open row.
 
 The plots are drawn by ``python3 -m sherot.curves`` (python/sherot/curves.py) from the records of the same CI

@@ -43,7 +43,8 @@ and the test or run of the project that covers it. Every covering part is built.
        give a median LW-DEM gain of 3.3 to 4.8 dB, short of the 6 dB stretch row.
      - misleads (stretch)
      - The expected figure is stated. The finger sigma is never raised to chase the gain.
-     - model bench, stretch rows dem_gain and static_dem_gain: @DEMGAIN@
+     - model bench, stretch rows dem_gain and static_dem_gain: a median gain of 3.6, 3.6 and 3.2 dB at tt, slow
+       and fast over 20 dies, 5, 5 and 4 of them gaining 6 dB (model on the extracted core)
    * - 5
      - A share of 0.5 of seeds gaining 6 dB does not ensure a median of 6 dB (ten at 6.5 dB and ten at 2.0 dB give a
        median of 4.25 dB).

@@ -201,3 +201,24 @@ def test_the_agreement_deck_is_the_convert_deck_on_the_corner_netlist():
     assert not [line for line in deck if line.startswith(".param vdd")]
     assert "$ROOT" not in "\n".join(deck)
     assert "tran 5n 32.75u" in deck and "wrdata samples.txt value" in deck
+
+
+def test_a_command_without_its_settings_or_model_stops(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit) as stop:
+        model_bench.setting([str(MODEL)], "usage")
+    assert stop.value.code == 2
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        model_bench.setting([str(tmp_path / "missing")], "usage")
+    assert stop.value.code == 1
+    assert model_bench.setting([str(MODEL)], "usage") == (MODEL, str(tmp_path), str(tmp_path), tmp_path)
+
+
+def test_a_deck_with_an_error_fails_its_run(tmp_path):
+    (tmp_path / "broken.sp").write_text("broken deck\nv1 a 0 1\nr1 a 0 nothing\n.op\n.end\n")
+    with pytest.raises(RuntimeError, match="the broken run failed"):
+        model_bench.simulate(tmp_path, "broken")
+    assert (tmp_path / "broken.log").is_file()

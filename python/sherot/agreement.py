@@ -8,9 +8,7 @@ over the 128 settled samples, in the die's own differential LSB.
 """
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -56,32 +54,15 @@ def errors(transistor, model, lsb):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print(__doc__.strip().split("\n")[2], file=sys.stderr)
-        return 2
-    program = Path(arguments[0]).resolve()
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"error: {missing} is not set", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    if not program.is_file():
-        print(f"error: no model at {program}; run make model", file=sys.stderr)
-        return 1
+    program, header, netlist, folder = model_bench.setting(arguments, __doc__.strip().split("\n")[2])
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
     codes = stimulus.coded_sine()
     try:
-        model, by_name = model_bench.run_blocks(header, netlist, blocks)
+        _, by_name = model_bench.run_blocks(header, netlist, blocks)
         _, settled = model_bench.run_model(program, blocks, "convert", codes, 1)
         (folder / "convert.sp").write_text(convert_deck(header, netlist))
-        result = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "convert.log").write_text(result.stdout + result.stderr)
-        failed = [line for line in (result.stdout + result.stderr).splitlines()
-                  if "rror" in line or "too small" in line or "aborted" in line]
-        if result.returncode != 0 or failed:
-            raise RuntimeError(f"the convert run failed: {failed[0] if failed else f'exit {result.returncode}'}")
+        model_bench.simulate(folder, "convert")
         transistor = [value for _, value in record.read_columns(folder / "samples.txt", len(codes))]
         lsb = model_bench.differential_lsb(by_name)
         error = errors(transistor, settled, lsb)

@@ -326,7 +326,8 @@ def page(results, benches, seconds, run_name):
              f"other block on its schematic with estimated wire loads, in the run of {run_name},",
              "one ``signoff sim`` process for each bench and crossing. A figure that was not printed, or a run that",
              "failed, is listed as failed with its reason. The CPU time is that of one ``signoff sim`` process,",
-             "ngspice included.", "",
+             "ngspice included. The model bench runs one die without mismatch, and its sfdr_dbc and",
+             "static_error_lsb come from the real-number model on the parameters of that run's blocks.", "",
              "Benches", "-------", ""]
     bench_rows = []
     for bench in benches:

@@ -81,6 +81,8 @@ def main(arguments):
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
+    stamp = {"Software": "python3 -m sherot.curves", "Description": "drawn from the records of a signoff run"}
+
     # transfer error and INL
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 5.5), sharex=True)
     codes = np.arange(measure.CODES)
@@ -96,7 +98,7 @@ def main(arguments):
     bottom.legend(fontsize=8)
     top.set_title("linearity bench, extracted core, mismatch off", fontsize=10)
     figure.tight_layout()
-    figure.savefig(doc / "transfer.png", dpi=80)
+    figure.savefig(doc / "transfer.png", dpi=80, metadata=stamp)
     pyplot.close(figure)
 
     # spectrum of the worst die
@@ -112,7 +114,7 @@ def main(arguments):
     axis.legend(fontsize=8, loc="upper right")
     axis.set_title(f"model, worst of {len(sfdr['tt'])} dies at tt (sample {worst_sample}), period averages", fontsize=10)
     figure.tight_layout()
-    figure.savefig(doc / "spectrum_tt.png", dpi=80)
+    figure.savefig(doc / "spectrum_tt.png", dpi=80, metadata=stamp)
     pyplot.close(figure)
 
     # SFDR of every die
@@ -127,7 +129,7 @@ def main(arguments):
     axis.legend(fontsize=7, ncol=3)
     axis.set_title("model, -1 dBFS tone of 193 cycles in 4096 samples", fontsize=10)
     figure.tight_layout()
-    figure.savefig(doc / "sfdr_dies.png", dpi=80)
+    figure.savefig(doc / "sfdr_dies.png", dpi=80, metadata=stamp)
     pyplot.close(figure)
 
     # settling steps
@@ -146,7 +148,7 @@ def main(arguments):
     axis.legend(fontsize=8)
     axis.set_title("settling bench at tt, extracted core", fontsize=10)
     figure.tight_layout()
-    figure.savefig(doc / "settling_tt.png", dpi=80)
+    figure.savefig(doc / "settling_tt.png", dpi=80, metadata=stamp)
     pyplot.close(figure)
     return 0
 

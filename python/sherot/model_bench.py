@@ -209,17 +209,40 @@ def run_model(program, folder, name, codes, dem_en):
     return np.array([row[1] for row in table]), np.array([row[2] for row in table])
 
 
+def simulate(folder, name):
+    """Runs NAME.sp in `folder` with its log in NAME.log; an error, a stall or an abort fails the run."""
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = [line for line in (result.stdout + result.stderr).splitlines()
+              if "rror" in line or "too small" in line or "aborted" in line]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"the {name} run failed: {failed[0] if failed else f'exit {result.returncode}'}")
+
+
+def setting(arguments, usage):
+    """(model program, header, netlist, run folder) of a command bench run by signoff; exits with a message where
+    one is missing."""
+    if len(arguments) != 1:
+        print(usage, file=sys.stderr)
+        raise SystemExit(2)
+    program = Path(arguments[0]).resolve()
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        print(f"error: {missing} is not set", file=sys.stderr)
+        raise SystemExit(2) from None
+    if not program.is_file():
+        print(f"error: no model at {program}; run make model", file=sys.stderr)
+        raise SystemExit(1)
+    return program, header, netlist, Path(folder)
+
+
 def run_blocks(header, netlist, folder):
     """Runs the blocks of one die in `folder` and writes the model's parameters.txt there; returns the
     parameters and the array's readings by hold name."""
     rows = holds()
     (folder / "blocks.sp").write_text(deck(header, netlist, folder, rows))
-    result = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "blocks.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines()
-              if "rror" in line or "too small" in line or "aborted" in line]
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"the blocks' run failed: {failed[0] if failed else f'exit {result.returncode}'}")
+    simulate(folder, "blocks")
     times, waves = read_blocks(folder / "blocks.txt", len(rows) * HOLD)
     model, by_name = parameters(rows, readings(times, waves, len(rows)), times, waves)
     (folder / "parameters.txt").write_text("\n".join(parameter_lines(model)) + "\n")
@@ -273,19 +296,7 @@ FORMATS = {"finger_var": "{:.4e}", "gain_error_pct": "{:.4f}", "dem_gain_hit": "
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print(__doc__.strip().split("\n")[2], file=sys.stderr)
-        return 2
-    program = Path(arguments[0]).resolve()
-    try:
-        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        print(f"error: {missing} is not set", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    if not program.is_file():
-        print(f"error: no model at {program}; run make model", file=sys.stderr)
-        return 1
+    program, header, netlist, folder = setting(arguments, __doc__.strip().split("\n")[2])
     try:
         model, by_name = run_blocks(header, netlist, folder)
         records = {name: run_model(program, folder, name, units.tone_codes(cycles=cycles), dem_en)

@@ -29,50 +29,80 @@ loop-breaking .ac run at each corner, by hand, on the schematic), so it needs ne
 
 ## Results
 
-Every figure below comes from `signoff run` in the .ci/run of commit bdeacc9 on a clean clone, on transistors
-with the core's netlist extracted from its drawn layout (capacitance only) and every other block on its
-schematic with estimated wire loads, at the corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V,
--40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The latch race holds no core, so its figure is
-schematic alone. Rows not built yet are listed in signoff/pending.
+Every figure below comes from `signoff run` in the .ci/run of commit a67d5a5 on a clean clone, which ended in
+SIGNOFF PASS for both configurations. Transistor figures are on the core's netlist extracted from its drawn
+layout (capacitance only), with every other block on its schematic with estimated wire loads ("extracted"
+below); the latch race and driver benches hold no core ("schematic"). Model figures come from the real-number
+model, whose parameters come from each die's block runs on the extracted core. The corners are those of the
+locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
+passives). A model row with 20 dies gives the worst die, each die drawn with its own mismatch seed. The datasheet,
+doc/datasheet.rst, gives the same figures as a reference manual.
 
-| Row | Figure | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.044 LSB | 0.040 LSB | 0.059 LSB |
-| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 64.72 uA | 64.87 uA | 64.64 uA |
-| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.063 LSB | 0.057 LSB | 0.075 LSB |
-| settling | settling.error_lsb | at most 0.5 LSB | 0.0001 LSB | 0.0005 LSB | 0.0005 LSB |
-| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 85.8 uW | | |
-| headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.5 mV | 22.8 mV | 30.0 mV |
-| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.071 V | 0.057 V | 0.079 V |
-| lsb_kick (own row) | driver.lsb_dv_mv | at most 50 mV | 15.3 mV | 13.3 mV | 21.2 mV |
-| (printed) | driver.node_dv_mv | 50 mV budget | 10.1 mV | 7.8 mV | 14.2 mV |
-| latch_race (own row, slow) | latch_race.margin_ps | at least 0 ps | | 355 ps | |
-| finger_mismatch_tt, finger_mismatch_slow (own rows) | array.finger_var, mean of 20 dies | at most 1.0e-4 (tt), 1.44e-4 (slow) | 4.83e-5 | 6.36e-5 | 3.99e-5 (printed) |
-| static_sfdr (own row) | array.sfdr_active_dbc, worst of 20 dies | at least 55 dBc | 64.1 dBc | 62.9 dBc | 64.9 dBc |
-| die_full_scale (stretch) | array.gain_error_pct, 20 dies | -4 to 4% | 0.52 to 2.46% | 0.63 to 2.94% | 0.47 to 2.20% |
-| static_dem_gain (stretch) | array.dem_gain_db, median of 20 dies | at least 6 dB | 3.57 dB (5 dies reach 6 dB) | 3.57 dB (5) | 3.30 dB (4) |
-| core_current (sherot_core.toml, own row) | core.core_ua | 60.48 to 65.52 uA | 63.71 uA | 63.86 uA | 63.63 uA |
+| Row | Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.044 LSB | 0.040 LSB | 0.059 LSB | extracted |
+| spurs | model.sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.98 dBc | 62.86 dBc | 64.74 dBc | model |
+| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 64.72 uA | 64.87 uA | 64.64 uA | extracted |
+| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.063 LSB | 0.056 LSB | 0.076 LSB | extracted |
+| settling | settling.error_lsb | at most 0.5 LSB | 0.0001 LSB | 0.0005 LSB | 0.0005 LSB | extracted |
+| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 85.8 uW | | | extracted |
+| logic_power (stretch, no limit) | flow.power_uw | | 7.94 uW | | | routed logic, OpenSTA at typical |
+| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | 93.7 uW | | | sum |
+| agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | 0.0145 LSB | | | model against extracted |
+| logic_bench | logic.failures | 0 | 0 | | | RTL in Icarus |
+| logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus |
+| logic_route | flow.drc_violations | 0 | 0 | | | routed logic |
+| logic_setup | flow.setup_slack_ns, worst of slow and fast Liberty | at least 0 ns | 24.36 ns | | | routed logic, OpenSTA |
+| logic_hold | flow.hold_slack_ns, worst of slow and fast Liberty | at least 0 ns | 0.0925 ns | | | routed logic, OpenSTA |
+| spurs_1361 (stretch) | model.sfdr_1361_dbc, worst of 20 dies | at least 55 dBc | 63.94 dBc | 62.81 dBc | 64.70 dBc | model |
+| dem_gain (stretch) | model.dem_gain_hit, share of 20 dies | at least 0.55 | 0.25 (missed) | 0.25 (missed) | 0.20 (missed) | model |
+| headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.5 mV | 22.8 mV | 30.0 mV | extracted |
+| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.071 V | 0.057 V | 0.079 V | schematic |
+| lsb_kick (own row) | driver.lsb_dv_mv | at most 50 mV | 15.3 mV | 13.3 mV | 21.2 mV | schematic |
+| latch_race (own row, slow) | latch_race.margin_ps | at least 0 ps | | 355 ps | | schematic |
+| finger_mismatch_tt, finger_mismatch_slow (own rows) | model.finger_var, mean of 20 dies | at most 1.0e-4 (tt), 1.44e-4 (slow) | 4.83e-5 | 6.36e-5 | 4.00e-5 (printed) | extracted |
+| static_sfdr (own row) | model.static_sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.96 dBc | 62.83 dBc | 64.72 dBc | extracted unit currents |
+| static_error (own row) | model.static_error_lsb, worst of 20 dies | at most 0.1 LSB | 0.029 LSB | 0.029 LSB | 0.041 LSB | model against extracted |
+| spurs_two_dies (own row, target of a fault) | model.sfdr_dbc, worst of dies 1 and 2 | at least 55 dBc | 63.98 dBc | | | model |
+| die_full_scale (stretch) | model.gain_error_pct, 20 dies | -4 to 4% | 0.54 to 2.48% | 0.64 to 2.95% | 0.49 to 2.21% | extracted unit currents |
+| static_dem_gain (stretch) | model.static_dem_gain_db, worst of 20 dies | at least 6 dB | -1.97 dB (missed) | -1.89 dB (missed) | -1.34 dB (missed) | extracted unit currents |
+| core_current (sherot_core.toml, own row) | core.core_ua | 60.48 to 65.52 uA | 63.71 uA | 63.86 uA | 63.63 uA | extracted |
+
+All four planted faults were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
+(spurs_two_dies; the core's schematic and layout script are patched together and the GDS is rebuilt),
+fault_logic_wrap8 (logic_bench) and, in sherot_core.toml, fault_layout_trunk (lvs).
+
+The model's median gain of LW-DEM over held rotation is 3.6 dB at tt, 3.6 dB at slow and 3.2 dB at fast, and 5,
+5 and 4 dies of 20 gain 6 dB or more. The dem_gain stretch row (11 of 20) stays short, as the design review
+expects: the rotation is a function of the same code, so the converter stays static in the code. With rotation
+held the worst die reads 60.6, 59.4 and 61.5 dBc. The model's own parameters, median over the 20 dies, are:
+
+| Parameter | tt | slow | fast |
+|---|---|---|---|
+| differential LSB, (V(511) - V(0)) / 511 | 1.014 mV | 1.107 mV | 0.922 mV |
+| load_p, load_n | 4003, 4008 Ohm | 4360, 4366 Ohm | 3644, 3649 Ohm |
+| output resistance of the whole array | 15.4 MOhm | 22.2 MOhm | 10.5 MOhm |
+| time constant | 4.35 ns | 5.18 ns | 3.59 ns |
+| delay after the switch gates' edge | 0.45 ns | 0.41 ns | 0.48 ns |
 
 The headroom figure is the least of two margins: every finger's source and cascode (74.7, 64.8 and 81.6 mV at
-tt, slow and fast) and the bias's reference pair (31.5, 22.8 and 30.0 mV), which binds. The full scale sits 1.1
-to 1.4% above 64 uA. The reference pair's source runs with about 45 mV less drain voltage than a core finger's,
-and the 100 MOhm of the bench reference adds about 0.3%. The power at slow and fast is printed by the same
-bench, while the limit applies at tt alone.
+tt, slow and fast in the run of commit bdeacc9) and the bias's reference pair (31.5, 22.8 and 30.0 mV), which
+binds. The full scale sits 1.1 to 1.4% above 64 uA. The reference pair's source runs with about 45 mV less
+drain voltage than a core finger's, and the 100 MOhm of the bench reference adds about 0.3%. The power at slow
+and fast is printed by the same bench, while the limit applies at tt alone.
 
-The array rows come from 20 mismatch samples at each corner, with the kit's mismatch models on every device of
-the extracted core, the bias and the low cells. The static SFDR is computed
-from each die's 17 unit currents by the selection rule for the specification's tone (-1 dBFS, 193 cycles in
-4096 samples). With rotation held, the worst die reads 59.2 dBc. The median gain of the rotation over held
-rotation is 3.3 to 3.6 dB, and 4 or 5 dies of 20 gain 6 dB or more, short of the dem_gain stretch row, as the
-design review expects. The spurs, agreement and flow rows wait for the benches of the real-number model and for
-the routed logic.
+The routed logic's earliest select line moves 0.59 ns after the falling edge at the clk pin (fast Liberty;
+1.35 ns at slow), and its hold slack at fast is the flow's hold margin of 0.1 ns less 7.5 ps.
 
-The corner crossings (doc/crossings.rst, `make crossings`, commit ad061a6) met every figure at 15 crossings.
+The corner crossings (doc/crossings.rst, `make crossings` at commit e3a2c6d, outside CI) met all 150 figures
+of the driver, headroom, model, latch race and full-scale benches at 15 crossings.
 
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
 The plot is made by `make convert` from the convert bench at tt. The one shown was drawn by the same plot
-code from the samples of the CI run of commit bdeacc9 (extracted core).
+code from the samples of the CI run of commit bdeacc9 (extracted core). The datasheet's curves
+(doc/transfer.png, doc/spectrum_tt.png, doc/sfdr_dies.png and doc/settling_tt.png) are drawn by
+`make curves` from the records of the CI run of commit a67d5a5.
 
 ## Drawn core
 
@@ -93,29 +123,32 @@ layout, so every bench that includes it simulates its extracted netlist (capacit
 
 ## CPU time
 
-Each bench's CPU time at tt, run alone on one thread with `signoff sim signoff/sherot.toml BENCH --corner tt` on
-an idle machine (hand runs of commit bdeacc9 with the extracted core): ngspice's analysis time, and the CPU
-time of the whole `signoff sim` process, which adds the extraction of the core and the post script.
+The whole .ci/run of commit a67d5a5 took 9 minutes 41 s of wall time on 8 cores and 2,904 CPU-seconds (48.4
+minutes, user and system time of every process it started, from `/usr/bin/time -v`): the builds, the Python
+tests, both configurations with every bench, corner, sample and fault, and the flow. That is under the hour
+that a 2-core machine can spend, in about 25 minutes plus the longest single run.
 
-| Bench | Runs in CI | Analysis (s) | Process (s) |
+The table gives each bench's ngspice analysis time in that run, summed over its runs, with up to 8 processes
+sharing the cores, and the time of one run alone on an idle machine where a hand run of this session measured
+it (`signoff sim signoff/sherot.toml BENCH --corner tt`, extracted core).
+
+| Bench | Runs in CI | Analysis time in CI, all runs (s) | One run alone (s) |
 |---|---|---|---|
-| convert | tt, slow, fast | 199 | 205 |
-| linearity | tt, slow, fast | 386 (650 at slow) | 390 (656 at slow) |
-| fullscale | tt, slow, fast, and three more for the fault crossed_top_unit | 24 | 27 |
-| settling | tt, slow, fast | 36 | 39 |
-| headroom | tt, slow, fast | 42 | 46 |
-| driver | tt, slow, fast | 13 | 16 |
-| latch_race | slow | 31 (at slow) | 32 (at slow) |
-| array | 20 samples at each of tt, slow and fast | 3.9 a sample | 4.7 a sample |
-| core (sherot_core.toml) | tt, slow, fast, with DRC, LVS and the fault fault_layout_trunk | under 1 | the whole configuration took 16 s of wall time in CI |
+| convert | tt, slow, fast | 1,007 | 199 at tt (commit bdeacc9) |
+| agreement | tt: the convert deck and the model bench's blocks | 272 | |
+| linearity | tt, slow, fast | 256 | 74, 65 and 56 at tt, slow and fast |
+| model | 20 samples at each of tt, slow and fast | 343 (5.7 a sample) | 6.6 of analysis and 9.3 of process CPU a sample, with three model runs of under 0.4 s each |
+| fullscale | tt, slow, fast, and three more for the fault crossed_top_unit | 141 and 122 for the fault | 24 (commit bdeacc9) |
+| settling | tt, slow, fast | 172 | 36 (commit bdeacc9) |
+| headroom | tt, slow, fast | 177 | 42 (commit bdeacc9) |
+| driver | tt, slow, fast | 46 | 13 (commit bdeacc9) |
+| latch_race | slow | (its deck prints no analysis time) | 31 at slow (commit bdeacc9) |
+| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 11 | |
+| logic | once, Icarus | | about 1.5 of process CPU |
+| flow | once, OpenROAD-flow-scripts with 2 cores | | 95 to 100 of process CPU, 80 s of wall time |
+| core (sherot_core.toml) | tt, slow, fast, with DRC, LVS and the fault fault_layout_trunk | under 1 a run | |
 
-Summed over every bench, corner, sample and fault, ngspice's analysis time in the CI run of commit bdeacc9 was
-3,000 s (50 minutes), with up to 8 processes sharing the 8 cores, so a 2-core machine needs about 25 minutes
-plus the longest single run. The whole .ci/run took 769 s (12.8 minutes) on 8 cores.
-
-The linearity bench at slow takes 650 CPU-seconds run alone, over its budget of 600. A looser charge tolerance
-(1e-11 and 4e-12) and holds of 45 ns in place of 55 ns did not cut it (706, 721 and 684 s, hand runs at slow):
-the cost lies in the 511 transitions rather than in the holds. signoff/pending lists it.
+Summed over every bench, corner, sample and fault of the run, ngspice's analysis time was 2,547 s.
 
 ## Running
 
@@ -129,7 +162,13 @@ The tests run the Python tests, then `signoff run` on every configuration in sig
     make test
 
 `.ci/run` installs what the tests use, builds everything from source (`make all`: the logic's Verilator model
-and the core's GDS) and runs `make test`.
+for d_cosim, the real-number model's sample bench in Verilator, and the core's GDS) and runs `make test`.
+
+`make flow` takes the logic through the kit's stock OpenROAD-flow-scripts flow and prints the flow bench's
+figures, as the flow bench does in CI.
+
+`make curves` draws the datasheet's curves from the records of the last `signoff run signoff/sherot.toml`
+(python/sherot/curves.py; SPEC=folder names another run's spec folder).
 
 `make crossings` runs each block's shortest bench once at the corner crossings that the supply and
 temperature ranges allow, outside CI, and writes doc/crossings.rst.
@@ -140,11 +179,11 @@ temperature ranges allow, outside CI, and writes doc/crossings.rst.
 |---|---|
 | `signoff` | the project's sign-off, which this project needs: runs the benches at every corner, checks the drawn core (DRC, LVS, extraction) and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every transistor bench, with the kit's PSP models through OSDI |
-| Verilator | the logic, compiled by ngspice's vlnggen for d_cosim |
+| Verilator | the logic, compiled by ngspice's vlnggen for d_cosim, and the real-number model's sample bench (`make model`) |
 | Icarus Verilog 13 | the logic bench: the logic with the real-number model |
 | KLayout with its Python module | the core's layout script with the kit's PCells, and the picture of the core |
 | Magic and netgen | extraction and LVS of the core, run by signoff |
-| Python 3.11 with NumPy and pytest | measurement code (python/sherot) and its tests; matplotlib for the plot of `make convert` |
+| Python 3.11 with NumPy and pytest | measurement code (python/sherot) and its tests; matplotlib for the plots of `make convert` and `make curves` |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the logic's synthesis, place and route on the kit's standard cells (flow bench, `make flow`), and OpenSTA for its timing and power |
 | IHP SG13G2 in $PDK_ROOT | device models and PCells |
 
@@ -155,15 +194,18 @@ temperature ranges allow, outside CI, and writes doc/crossings.rst.
 | spice/ | one SPICE subcircuit for each analog block, the retiming group sherot_retiming.spice and the analog top sherot_analog.spice |
 | layout/ | the core's KLayout script and its picture script |
 | rtl/ | the logic (sherot_logic.sv) and its d_cosim wrapper (sherot_cosim.sv) |
-| bench/ | ngspice testbench decks and their includes, and the logic bench |
-| python/sherot/ | stimulus, line fit, INL, SFDR, unit figures, record checks and the crossings run |
+| model/ | the real-number model (sherot_model.sv) and its sample bench (sherot_model_bench.sv) |
+| flow/ | the flow bench's OpenROAD-flow-scripts configuration, SDC and OpenSTA scripts |
+| bench/ | ngspice testbench decks and their includes, the model bench's block circuit, and the logic bench |
+| python/sherot/ | stimulus, line fit, INL, SFDR, unit figures, the model, agreement and flow benches, record checks, the datasheet's curves and the crossings run |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | sherot.toml, the locked limits sherot.limits.toml, sherot_core.toml, and the open items in pending |
-| doc/ | design review table, corner crossings (generated), notes on design failures, plots |
+| doc/ | datasheet, design review table, corner crossings (generated), notes on design failures, plots |
 
 ## Benches
 
-The benches are plain ngspice decks in bench/. The whole-circuit benches (convert, fullscale and settling)
+The benches are plain ngspice decks in bench/, apart from four command benches: model, agreement, logic and
+flow. The whole-circuit benches (convert, fullscale and settling)
 include bench/whole.inc, which places the analog top, the logic in d_cosim, the load and the 1 pF next-stage
 capacitors (kit cap_cmim). The load is placed beside the analog top rather than inside it, so that a bench can
 read the current into the outp load with ngspice's `.probe`. The logic drives the latch inputs through dac
@@ -179,10 +221,11 @@ so that its nets keep their names after extraction.
 | fullscale | code 0, then 511, three periods each | ifs_ua = (I(outp) at 511 - I(outp) at 0) x 512/511 |
 | settling | steps 0 to 511 and 511 to 0 | error_lsb 100 ns after each rising edge |
 | headroom | retiming, bias, core and low cells at the top level; every select line steps 0 to 1 to 0 through 2 kOhm, so the switches move on two rising edges | headroom_mv: least Vsd - Vdsat over every finger's source (vdda to its mid node) and cascode (mid node to the unit's source node), against the saturation voltages of the bias's replica finger, and over the reference pair, from 100 ns before the first step to the end |
-| linearity | all 512 codes at rotation zero in Gray order, latches held transparent, select lines driven through 2 kOhm; each code held until the output settles (55 ns, plus 5 ns for each bit position of the bit that moved) and sampled at the close of its hold, in one ngspice process | inl_lsb (differential, endpoint; post script python/sherot/measure.py) |
+| linearity | all 512 codes at rotation zero in Gray order, switch gates driven from the code bits and their complements through 2 kOhm (the latches and drivers are left out); each code held until the output settles (55 ns, plus 5 ns for each bit position of the bit that moved) and sampled at the close of its hold, in one ngspice process | inl_lsb (differential, endpoint; post script python/sherot/measure.py) |
 | driver | one latch driving top unit 0 and the three low cells through drivers of their own, both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of top unit 0's source node), lsb_dv_mv (largest excursion of a low cell's source node) |
 | latch_race | one latch with 16 more as clock load and a driver as its load; data to 1.32 V through 2 kOhm with 0.2 ns edges, rising after one falling clock edge and falling after the next, its delay stepped down from 0.6 ns in 100, 20 and 5 ps to the first miss | margin_ps (0.2 ns less the earliest delay still held) |
-| array | bias, core, low cells and load at the top level; hold 0 with every unit on outn, then each of the 17 units alone on outp for 150 ns, gates through 2 kOhm with 1 ns edges | finger_var, gain_error_pct, sfdr_active_dbc, sfdr_held_dbc and dem_gain_db (post script python/sherot/units.py; static SFDR of the die's currents by the selection rule, -1 dBFS, 193 cycles in 4096 samples) |
+| model | command, for each die: the bias, core, low cells and loads on transistors in one transient of 150 ns holds (every unit alone on outp, all on outn, 32 codes of the tone in climbing order, all on outp, and a full-scale step with 0.2 ns gate edges), gates from bench sources through 2 kOhm; then the model's sample bench in Verilator with rtl/sherot_logic.sv over 4096 samples of the 193-cycle tone with rotation active and held, and of the 1361-cycle tone | sfdr_dbc, sfdr_held_dbc, sfdr_1361_dbc, dem_gain_db, dem_gain_hit, static_error_lsb, the model's parameters, and the array's figures finger_var, gain_error_pct, static_sfdr_dbc, static_sfdr_held_dbc and static_dem_gain_db (python/sherot/model_bench.py) |
+| agreement | command at tt: the model bench's blocks of the die, then the convert deck on the same netlist, and the model on the convert codes | rms_error_lsb, worst_error_lsb over the 128 settled samples, in the die's own differential LSB (python/sherot/agreement.py) |
 | flow | rtl/sherot_logic.sv through the kit's stock OpenROAD-flow-scripts flow (flow/config.mk, flow/constraint.sdc) in build/flow, run once for all corners. OpenSTA times the routed design with its extracted parasitics at the slow and the fast Liberty, each alone, under the SDC's 5% derate. It reports the power at the typical Liberty, with each code bit's toggle rate and duty taken from the full-scale tone of 193 cycles in 4096 samples, and dem_en and rst_n high | drc_violations, setup_slack_ns, hold_slack_ns and earliest_output_ns (worst of both corners, with each corner's own beside it), power_uw (python/sherot/flow.py, which fails where an output moves under 0.5 ns after the falling edge) |
 | logic (Icarus) | reset with unknown code and dem_en, then every code 0 to 511 with rotation active and again with it held, one code a period | failures (codes whose selection or settled model output is wrong, and reset checks whose selection is not all zero), reset_unknowns (unknown output bits under and just after reset) |
 | core (sherot_core.toml) | the core alone with its gates from bench sources through 1 kOhm, the bias and load around it, all units to outp then to outn, as operating points | core_ua |
@@ -205,12 +248,16 @@ The stimulus of the convert bench, bench/convert_codes.inc, is generated by `mak
 
 The plan gives the linearity bench as operating points. Solved as a DC sweep, the driver's regenerative
 break-before-make loop folds the transfer, most codes fell back to gmin stepping and the slow corner took over
-90 minutes. The design failure note "Linearity sweep over its time limit" gives the runs, and the charge
-tolerance that the linearity and convert decks use.
+90 minutes. The plan also holds the latches transparent. The bench drives the switch gates from bench sources
+instead, because the latches' and drivers' stiff nodes made each time step about ten times as costly and put the
+slow corner over its CPU budget, while a static transfer needs only the gates' levels. The design failure note
+"Linearity sweep over its time limit" gives the runs, the INL with and without the latches and drivers, and the
+charge tolerance that the linearity and convert decks use.
 
 ## Open items
 
 signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, each
-with its reason, and CI prints it. Design failures met so far, with their causes and fixes, are in
+with its reason, and CI prints it. It holds none now. The stretch rows dem_gain and static_dem_gain are missed,
+as the Results section gives, and gate nothing. Design failures met so far, with their causes and fixes, are in
 doc/failures/. The design review table is doc/design_review.rst, and the corner crossings are in
 doc/crossings.rst.
