@@ -240,7 +240,7 @@ Spurs and the model
 
 The spurs come from the real-number model, model/sherot_model.sv, run with the logic over 4096 samples of each
 tone. For each die the model bench first runs the die's blocks on transistors: every unit alone on outp, both
-loads (voltage over current of each), the full-scale current, 32 codes of the tone as operating points and a
+loads (voltage over current of each), the full-scale current, 32 codes of the tone, each held until settled, and a
 full-scale step. The model then takes each unit's current, both load resistances, one output resistance, and a
 time constant with a delay. The output resistance is set by the full-scale current against the sum of the
 units read alone, and is shared by the units in proportion to their weights. Its median is 15 MOhm at tt. The

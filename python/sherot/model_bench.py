@@ -4,8 +4,8 @@ usage: python3 -m sherot.model_bench MODEL
 Run by signoff for each corner and sample, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set. MODEL is the model's sample bench built by `make model`.
 
-The blocks run in one transient of holds (HOLDS below) that read every unit alone, both loads, the output
-resistance, 32 codes of the tone as operating points, and a full-scale step. The model then runs over 4096
+The blocks run in one transient of 150 ns holds (holds() below) that read every unit alone, both loads, the
+output resistance, 32 codes of the tone, each held until settled, and a full-scale step. The model then runs over 4096
 samples of the 193-cycle tone with rotation active and held, and of the 1361-cycle tone with rotation active.
 Every LSB is the die's own differential LSB, (V(511) - V(0)) / 511.
 """
