@@ -126,7 +126,9 @@ layout, so every bench that includes it simulates its extracted netlist (capacit
 The whole .ci/run of commit a67d5a5 took 9 minutes 41 s of wall time on 8 cores and 2,904 CPU-seconds (48.4
 minutes, user and system time of every process it started, from `/usr/bin/time -v`): the builds, the Python
 tests, both configurations with every bench, corner, sample and fault, and the flow. That is under the hour
-that a 2-core machine can spend, in about 25 minutes plus the longest single run.
+that a 2-core machine can spend, in about 25 minutes plus the longest single run. The .ci/run of commit
+24e49ed, which changed only documents, failure notes and the command benches' shared helpers, gave the same
+figures in 7 minutes 44 s of wall time and 2,225 CPU-seconds.
 
 The table gives each bench's ngspice analysis time in that run, summed over its runs, with up to 8 processes
 sharing the cores, and the time of one run alone on an idle machine where a hand run of this session measured
