@@ -245,8 +245,8 @@ full-scale step. The model then takes each unit's current, both load resistances
 time constant with a delay. The output resistance is set by the full-scale current against the sum of the
 units read alone, and is shared by the units in proportion to their weights. Its median is 15 MOhm at tt. The
 time constant is 4.35, 5.18 and 3.59 ns and the delay 0.45, 0.41 and 0.48 ns at tt, slow and fast. The delay
-is counted from the switch gates' edges, so the retiming's own delay from the clock pin (a fraction of a
-nanosecond, common to every code) is not in it. Each spectrum is taken from the model's output averaged from
+is counted from the switch gates' edges, so the retiming's own delay from the clock pin is not in it. That
+delay is common to every code and moves no spur. Each spectrum is taken from the model's output averaged from
 one rising edge to the next, which is the held waveform that a reconstruction filter sees.
 
 The model has one time constant and no code-dependent dynamics, so the 1361-cycle figure differs from the

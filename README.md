@@ -27,6 +27,11 @@ devices of the pair stay saturated at every corner. The bias holds one local loo
 reference cascode) with a DC loop gain of -30.7 dB at tt, -28.5 dB at slow and -32.1 dB at fast (one
 loop-breaking .ac run at each corner, by hand, on the schematic), so it needs neither compensation nor start-up.
 
+The real-number model, model/sherot_model.sv, turns the logic's selection into the differential output from
+each die's unit currents, both loads, an output resistance and one settling pole, all taken from block runs on
+transistors at the same corner and mismatch seed. It carries the long records: the spurs at 4096 samples for 20
+dies at each corner. The datasheet is doc/datasheet.rst.
+
 ## Results
 
 Every figure below comes from `signoff run` in the .ci/run of commit a67d5a5 on a clean clone, which ended in
