@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import linearity, measure, record, spectrum, staircase, units
+from . import linearity, measure, model_bench, record, spectrum, units
 
 CORNERS = ["tt", "slow", "fast"]
 NOMINAL_LSB = 2 * 4000 * 0.125e-6
@@ -22,9 +22,7 @@ SETTLING_EDGES = [(1500e-9, "0 to 511"), (2250e-9, "511 to 0")]
 
 def transfer(path):
     """Outputs of the linearity bench by code, from its waveform."""
-    times, values = record.read_wave(path)
-    rows = staircase.samples(times, values, staircase.schedule(0, measure.CODES - 1))
-    by_code = dict(rows)
+    by_code = measure.held_outputs(path)
     return np.array([by_code[code] for code in range(measure.CODES)])
 
 
@@ -40,16 +38,23 @@ def dies(folder, corner):
     return sorted(found)
 
 
+def die_records(path):
+    """The period averages of a die's model records of 193 cycles, with rotation active and held."""
+    return tuple(model_bench.read_model_record(path / f"model_{name}.txt", units.SAMPLES)[0]
+                 for name in ("active", "held"))
+
+
 def die_sfdr(path):
     """SFDR of a die's model records: 193 cycles with rotation active and held."""
-    active = [value for value, _ in read_model(path / "model_active.txt")]
-    held = [value for value, _ in read_model(path / "model_held.txt")]
-    return spectrum.sfdr(active, units.CYCLES), spectrum.sfdr(held, units.CYCLES)
+    return tuple(spectrum.sfdr(values, units.CYCLES) for values in die_records(path))
 
 
-def read_model(path):
-    table = record.read_columns(path, units.SAMPLES, columns=3)
-    return [(average, settled) for _, average, settled in table]
+def save(figure, path, stamp):
+    from matplotlib import pyplot
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=80, metadata=stamp)
+    pyplot.close(figure)
 
 
 def power_dbc(values):
@@ -74,8 +79,7 @@ def main(arguments):
                 for corner in CORNERS}
         worst_sample, _ = spectrum.worst({sample: active for sample, active, _ in sfdr["tt"]})
         worst = dict(dies(spec / "model", "tt"))[worst_sample]
-        active = [value for value, _ in read_model(worst / "model_active.txt")]
-        held = [value for value, _ in read_model(worst / "model_held.txt")]
+        active, held = die_records(worst)
         times, steps = record.read_wave(spec / "settling" / "tt" / "steps.txt")
     except (record.RecordError, ValueError, KeyError) as failure:
         print(f"error: {failure}", file=sys.stderr)
@@ -97,9 +101,7 @@ def main(arguments):
     bottom.set_xlabel("code (rotation held)")
     bottom.legend(fontsize=8)
     top.set_title("linearity bench, extracted core, mismatch off", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(doc / "transfer.png", dpi=80, metadata=stamp)
-    pyplot.close(figure)
+    save(figure, doc / "transfer.png", stamp)
 
     # spectrum of the worst die
     figure, axis = pyplot.subplots(figsize=(7, 3.8))
@@ -113,9 +115,7 @@ def main(arguments):
     axis.set_ylabel("power (dBc)")
     axis.legend(fontsize=8, loc="upper right")
     axis.set_title(f"model, worst of {len(sfdr['tt'])} dies at tt (sample {worst_sample}), period averages", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(doc / "spectrum_tt.png", dpi=80, metadata=stamp)
-    pyplot.close(figure)
+    save(figure, doc / "spectrum_tt.png", stamp)
 
     # SFDR of every die
     figure, axis = pyplot.subplots(figsize=(7, 3.8))
@@ -128,9 +128,7 @@ def main(arguments):
     axis.set_ylabel("SFDR (dBc)")
     axis.legend(fontsize=7, ncol=3)
     axis.set_title("model, -1 dBFS tone of 193 cycles in 4096 samples", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(doc / "sfdr_dies.png", dpi=80, metadata=stamp)
-    pyplot.close(figure)
+    save(figure, doc / "sfdr_dies.png", stamp)
 
     # settling steps
     times, steps = np.array(times), np.array(steps)
@@ -147,9 +145,7 @@ def main(arguments):
     axis.set_ylabel("error from the final value (LSB)")
     axis.legend(fontsize=8)
     axis.set_title("settling bench at tt, extracted core", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(doc / "settling_tt.png", dpi=80, metadata=stamp)
-    pyplot.close(figure)
+    save(figure, doc / "settling_tt.png", stamp)
     return 0
 
 

@@ -33,13 +33,18 @@ def inl(path):
     return worst_inl(dict(zip(codes, (value for _, value in table))))
 
 
-def held_inl(path):
+def held_outputs(path):
+    """{code: output} of the linearity bench's waveform, sampled at the close of each code's hold."""
     times, values = record.read_wave(path)
     try:
         rows = staircase.samples(times, values, staircase.schedule(0, CODES - 1))
     except ValueError as error:
         raise record.RecordError(f"{path}: {error}") from None
-    return worst_inl(dict(rows))
+    return dict(rows)
+
+
+def held_inl(path):
+    return worst_inl(held_outputs(path))
 
 
 FIGURES = {"fit": ("max_error_lsb", fitted_error), "inl": ("inl_lsb", inl), "held": ("inl_lsb", held_inl)}

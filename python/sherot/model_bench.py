@@ -202,10 +202,15 @@ def run_model(program, folder, name, codes, dem_en):
     (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"the model stopped on the {name} record (exit {result.returncode})")
-    table = record.read_columns(output, len(codes), columns=3)
+    return read_model_record(output, len(codes))
+
+
+def read_model_record(path, samples):
+    """(period averages, settled values) of a model record of exactly `samples` rows numbered from 0."""
+    table = record.read_columns(path, samples, columns=3)
     for expected, row in enumerate(table):
         if row[0] != expected:
-            raise record.RecordError(f"{output}: row {expected + 1} is numbered {row[0]:g}")
+            raise record.RecordError(f"{path}: row {expected + 1} is numbered {row[0]:g}")
     return np.array([row[1] for row in table]), np.array([row[2] for row in table])
 
 
