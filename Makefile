@@ -3,7 +3,8 @@ LOGIC_LIB := build/logic/sherot_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON := PYTHONPATH=python python3
 PYTHON_EXE ?= python3
-CORE_GDS := build/gds/sherot_core.gds
+LEAVES := sherot_core sherot_bias sherot_lsb sherot_load sherot_latch sherot_driver sherot_clkbuf
+GDS := $(LEAVES:%=build/gds/%.gds)
 
 MODEL := build/model/Vsherot_model_bench
 MODEL_SOURCES := model/sherot_model_bench.sv model/sherot_model.sv rtl/sherot_logic.sv
@@ -29,14 +30,14 @@ $(MODEL): $(MODEL_SOURCES)
 	verilator --binary --timing -O3 -Wno-fatal -Wno-ZERODLY --top-module sherot_model_bench \
 		--Mdir build/model $(MODEL_SOURCES) > /dev/null
 
-layout: $(CORE_GDS)
+layout: $(GDS)
 
 # the PCell library writes and deletes files in TMPDIR, so each run gets its own
-$(CORE_GDS): layout/sherot_core.py
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/sherot_core.py $@; status=$$?; rm -rf $$tmp; exit $$status
+build/gds/%.gds: layout/%.py layout/draw.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$tmp; exit $$status
 
-doc/sherot_core.png: layout/plot_core.py $(CORE_GDS)
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/plot_core.py $(CORE_GDS) $@; status=$$?; rm -rf $$tmp; exit $$status
+doc/sherot_core.png: layout/plot_core.py build/gds/sherot_core.gds
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/plot_core.py $(filter %.gds,$^) $@; status=$$?; rm -rf $$tmp; exit $$status
 
 bench/convert_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus > $@

@@ -1,11 +1,6 @@
-import os
 import sys
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401
+from draw import METAL1, METAL1_LABEL, METAL2, METAL3, NWELL, POLY, PSD, Drawing
 
 # finger places, bottom row first: tN top unit N, mN middle unit N, -- dummy
 PLACES = [
@@ -28,48 +23,9 @@ TAP_GAP = 600
 SWITCH_PITCH = 4700
 SWITCH_TOP = -3000
 BOTTOM = -10000
-WELL_SPACE = 1800
 
-POLY = (5, 0)
-PSD = (14, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL1_LABEL = (8, 25)
-METAL2_LABEL = (10, 25)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("sherot_core")
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            sys.exit(f"sherot_core: PCell {name} {params} not created")
-        pcells[key] = cell.cell_index()
-    return pcells[key]
-
-
-def place(index, x, y):
-    top.insert(db.CellInstArray(index, db.Trans(x, y)))
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def via(bottom, upper, x, y, columns=1, rows=1):
-    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
-
-
-def label(text, x, y):
-    top.shapes(layout.layer(*METAL2_LABEL)).insert(db.Text(text, db.Trans(x, y)))
+drawing = Drawing("sherot_core")
+pcell, place, box, via, label = drawing.pcell, drawing.place, drawing.box, drawing.via, drawing.label
 
 
 def unit_net(token):
@@ -111,7 +67,7 @@ def finger(x, y, row, drain, name=None):
         track_point(row, "vdda", x + 5410)
         return
     # The mid node is labelled with its schematic name, so that a bench can probe it after extraction.
-    top.shapes(layout.layer(*METAL1_LABEL)).insert(db.Text(f"{name}_mid", db.Trans(x + 4030, y + 2000)))
+    label(f"{name}_mid", x + 4030, y + 2000, METAL1_LABEL)
     for net, vx in (("vbp", x + 2090), ("vbpc", x + 4720), (drain, x + 5410)):
         via("Metal1", "Metal2", vx, y + TRACK[net])
         track_point(row, net, vx)
@@ -209,18 +165,4 @@ label("vdda", tap_columns[0], TRACK["vdda"])
 label("vbp", columns[1] + 2090, ROW_PITCH + TRACK["vbp"])
 label("vbpc", columns[1] + 4720, ROW_PITCH + TRACK["vbpc"])
 
-# The DRC deck does not hold NW.b1 of the SG13G2 layout rules (1.8 um between wells on different nets),
-# so the spacing is checked here.
-wells = db.Region(top.begin_shapes_rec(layout.layer(*NWELL))).merged()
-too_close = wells.isolated_check(WELL_SPACE)
-if not too_close.is_empty():
-    for pair in too_close.each():
-        print(f"sherot_core: wells closer than {WELL_SPACE} nm at {pair.first.bbox()}", file=sys.stderr)
-    sys.exit(1)
-
-out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sherot_core.gds"
-os.makedirs(os.path.dirname(out), exist_ok=True)
-layout.write(out)
-size = top.bbox()
-print(f"sherot_core: {size.width() / 1000:.2f} x {size.height() / 1000:.2f} um, "
-      f"{size.width() * size.height() / 1e6:.0f} um2, {out}")
+drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sherot_core.gds")

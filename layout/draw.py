@@ -1,0 +1,81 @@
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# layers
+ACTIV = (1, 0)
+POLY = (5, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+METAL1_LABEL = (8, 25)
+METAL2_LABEL = (10, 25)
+METAL3_LABEL = (30, 25)
+
+# NW.b1 of the SG13G2 layout rules, nm
+WELL_SPACE = 1800
+
+
+class Drawing:
+    """One top cell drawn from the kit's PCells, in nm."""
+
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.pcells = {}
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                sys.exit(f"{self.name}: PCell {name} {params} not created")
+            self.pcells[key] = cell.cell_index()
+        return self.pcells[key]
+
+    def place(self, index, x, y, rotation=0, mirror=False):
+        self.top.insert(db.CellInstArray(index, db.Trans(rotation // 90, mirror, x, y)))
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*layer)).insert(
+            db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, bottom, upper, x, y, columns=1, rows=1):
+        self.place(self.pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
+
+    def label(self, text, x, y, layer=METAL2_LABEL):
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
+
+    def region(self, layer):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+
+    def check_wells(self, space=WELL_SPACE):
+        # The DRC deck does not hold NW.b1 (1.8 um between wells on different nets), because it traces nets
+        # through transistor channels, so the spacing of the flattened wells is checked here.
+        too_close = self.region(NWELL).isolated_check(space)
+        if not too_close.is_empty():
+            for pair in too_close.each():
+                print(f"{self.name}: wells closer than {space} nm at {pair.first.bbox()}", file=sys.stderr)
+            sys.exit(1)
+
+    def write(self, path):
+        self.check_wells()
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
+        size = self.top.bbox()
+        print(f"{self.name}: {size.width() / 1000:.2f} x {size.height() / 1000:.2f} um, "
+              f"{size.width() * size.height() / 1e6:.0f} um2, {path}")
