@@ -1,4 +1,4 @@
-sherot headroom: saturation margin of every unit finger and of the reference pair at code 511 and over the full-scale steps
+sherot headroom: saturation margin of every unit finger, every low cell's stack and the reference pair at code 511 and over the full-scale steps
 .param vdd=1.2 vddd=1.2
 .include ../spice/sherot_retiming.spice
 
@@ -58,6 +58,12 @@ xload 0 outp outn sherot_load
 xnext_p outp 0 cap_cmim w=25.8u l=25.8u
 xnext_n outn 0 cap_cmim w=25.8u l=25.8u
 
+* Every drawn block is extracted, so the saturation voltages come from this replica of a unit finger. It takes
+* the core's bias and the drain voltage of top unit 0, and so carries a finger's current.
+xreplica_source replica_mid vbp vdda vdda sg13_lv_pmos w=4u l=3.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xreplica_cascode replica_drain vbpc replica_mid vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+breplica replica_drain 0 v=v(xcore.source_top0)
+
 .control
 save v(vdda) v(iref) v(xbias.ref_mid0) v(xbias.ref_mid1) v(outp) v(outn) v(xcore.xtop0_0.mid) v(xcore.xtop0_1.mid) v(xcore.xtop0_2.mid) v(xcore.xtop0_3.mid) v(xcore.xtop0_4.mid)
 + v(xcore.xtop0_5.mid) v(xcore.xtop0_6.mid) v(xcore.xtop0_7.mid) v(xcore.xtop1_0.mid) v(xcore.xtop1_1.mid)
@@ -75,21 +81,26 @@ save v(vdda) v(iref) v(xbias.ref_mid0) v(xbias.ref_mid1) v(outp) v(outn) v(xcore
 + v(xcore.source_top2) v(xcore.source_top3) v(xcore.source_top4) v(xcore.source_top5) v(xcore.source_top6)
 + v(xcore.source_mid0) v(xcore.source_mid1) v(xcore.source_mid2) v(xcore.source_mid3) v(xcore.source_mid4)
 + v(xcore.source_mid5) v(xcore.source_mid6)
-save @n.xbias.xref_source0.nsg13_lv_pmos[vdss] @n.xbias.xref_source1.nsg13_lv_pmos[vdss]
-save @n.xbias.xref_cascode0.nsg13_lv_pmos[vdss] @n.xbias.xref_cascode1.nsg13_lv_pmos[vdss]
+save v(xlsb.cell0_mid) v(xlsb.cell1_mid) v(xlsb.cell2_mid) v(xlsb.source_lsb0) v(xlsb.source_lsb1) v(xlsb.source_lsb2)
+save @n.xreplica_source.nsg13_lv_pmos[vdss] @n.xreplica_cascode.nsg13_lv_pmos[vdss]
 tran 0.5n 1250n
 
-* saturation voltages of the bias's replica finger, which stays schematic
-let source_sat = @n.xbias.xref_source0.nsg13_lv_pmos[vdss]
-let cascode_sat = @n.xbias.xref_cascode0.nsg13_lv_pmos[vdss]
+* saturation voltages of the replica finger
+let source_sat = @n.xreplica_source.nsg13_lv_pmos[vdss]
+let cascode_sat = @n.xreplica_cascode.nsg13_lv_pmos[vdss]
 
 * reference pair; lower(a, b) is the pointwise least of two waves
 define lower(a, b) (a + b)/2 - abs(a - b)/2
-let reference_margin = v(vdda) - v(xbias.ref_mid0) - source_sat
-let reference_margin = lower(reference_margin, v(vdda) - v(xbias.ref_mid1) - @n.xbias.xref_source1.nsg13_lv_pmos[vdss])
+let reference_margin = lower(v(vdda) - v(xbias.ref_mid0) - source_sat, v(vdda) - v(xbias.ref_mid1) - source_sat)
 let reference_margin = lower(reference_margin, v(xbias.ref_mid0) - v(iref) - cascode_sat)
-let reference_margin = lower(reference_margin, v(xbias.ref_mid1) - v(iref) - @n.xbias.xref_cascode1.nsg13_lv_pmos[vdss])
+let reference_margin = lower(reference_margin, v(xbias.ref_mid1) - v(iref) - cascode_sat)
 meas tran reference_least min reference_margin from=400n to=1250n
+
+* low cells, whose stacks of 2, 4 and 8 fingers in series run at a finger's current density
+let lsb_margin = lower(v(vdda) - v(xlsb.cell0_mid) - source_sat, v(xlsb.cell0_mid) - v(xlsb.source_lsb0) - cascode_sat)
+let lsb_margin = lower(lsb_margin, lower(v(vdda) - v(xlsb.cell1_mid) - source_sat, v(xlsb.cell1_mid) - v(xlsb.source_lsb1) - cascode_sat))
+let lsb_margin = lower(lsb_margin, lower(v(vdda) - v(xlsb.cell2_mid) - source_sat, v(xlsb.cell2_mid) - v(xlsb.source_lsb2) - cascode_sat))
+meas tran lsb_least min lsb_margin from=400n to=1250n
 
 * every finger, source then cascode, at code 511 and over both steps
 * The probes are written out, because the names of extracted nets are mapped in the deck's text only.
@@ -161,8 +172,9 @@ meas tran finger_least min finger_margin from=400n to=1250n
 
 let finger_mv = 1e3*finger_least
 let reference_mv = 1e3*reference_least
-let headroom_mv = 1e3*lower(finger_least, reference_least)
-print finger_mv reference_mv headroom_mv
+let lsb_mv = 1e3*lsb_least
+let headroom_mv = 1e3*lower(lower(finger_least, reference_least), lsb_least)
+print finger_mv reference_mv lsb_mv headroom_mv
 rusage time
 .endc
 .end
