@@ -27,8 +27,9 @@ def spec_folder(root, worst_tt=2):
             write_model(folder / "model_held.txt", tone + 0.01 * tone ** 3)
     folder = root / "settling" / "tt"
     folder.mkdir(parents=True)
-    times = np.arange(0, 3e-6, 1e-9)
+    times = np.arange(0, 4.5e-6, 1e-9)
     steps = np.where((times > 1500e-9) & (times < 2250e-9), 0.25, -0.25)
+    steps = np.where((times > 3000e-9) & (times < 3750e-9), 0.0, steps)
     (folder / "steps.txt").write_text("".join(f" {time:.10e} {value:.10e}\n" for time, value in zip(times, steps)))
     return root
 
@@ -53,3 +54,11 @@ def test_a_run_without_a_record_fails(tmp_path, capsys):
     (spec / "model" / "slow_sample_2" / "model_held.txt").unlink()
     assert curves.main([str(spec), str(tmp_path)]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+def test_a_settling_record_that_stops_early_fails(tmp_path, capsys):
+    spec = spec_folder(tmp_path / "spec")
+    path = spec / "settling" / "tt" / "steps.txt"
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:3500]))
+    assert curves.main([str(spec), str(tmp_path)]) == 1
+    assert "before its last step settles" in capsys.readouterr().err

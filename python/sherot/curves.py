@@ -17,7 +17,9 @@ from . import linearity, measure, model_bench, record, spectrum, units
 
 CORNERS = ["tt", "slow", "fast"]
 NOMINAL_LSB = 2 * 4000 * 0.125e-6
-SETTLING_EDGES = [(1500e-9, "0 to 511"), (2250e-9, "511 to 0")]
+# (rising edge, label, instant of the final value) of each step of the settling bench
+SETTLING_EDGES = [(1500e-9, "0 to 511", 2240e-9), (2250e-9, "511 to 0", 2990e-9),
+                  (3000e-9, "0 to 256", 3740e-9), (3750e-9, "256 to 0", 4490e-9)]
 
 
 def transfer(path):
@@ -132,15 +134,18 @@ def main(arguments):
 
     # settling steps
     times, steps = np.array(times), np.array(steps)
-    full = float(np.interp(2240e-9, times, steps))
-    zero = float(np.interp(2990e-9, times, steps))
-    lsb = (full - zero) / 511
+    if times[-1] < SETTLING_EDGES[-1][2]:
+        print(f"error: the settling record ends at {times[-1]:.4g} s, before its last step settles", file=sys.stderr)
+        return 1
+    lsb = float(np.interp(2240e-9, times, steps) - np.interp(2990e-9, times, steps)) / 511
     figure, axis = pyplot.subplots(figsize=(7, 3.8))
-    for (edge, label), final in zip(SETTLING_EDGES, (full, zero)):
+    for edge, label, settled in SETTLING_EDGES:
+        final = float(np.interp(settled, times, steps))
         window = (times >= edge - 10e-9) & (times <= edge + 150e-9)
         axis.plot(1e9 * (times[window] - edge), (steps[window] - final) / lsb, linewidth=0.8, label=label)
     axis.axvline(100, color="gray", linewidth=0.8, linestyle="--")
-    axis.set_ylim(-2, 2)
+    axis.axhspan(-0.5, 0.5, color="gray", alpha=0.15, linewidth=0)
+    axis.set_ylim(-3, 3)
     axis.set_xlabel("time after the rising clock edge (ns)")
     axis.set_ylabel("error from the final value (LSB)")
     axis.legend(fontsize=8)
