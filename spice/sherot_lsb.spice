@@ -40,8 +40,4 @@ xcell2_cascode1 source_lsb2 vbpc cell2_cascode1 vdda sg13_lv_pmos w=4u l=1u as=1
 xswitch2_p outp gp2 source_lsb2 source_lsb2 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
 xswitch2_n outn gn2 source_lsb2 source_lsb2 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, edge kick under 25 mV
 
-* wire loads
-cw_outp outp vdda 10f $ cells to core outputs, 100 um
-cw_outn outn vdda 10f $ cells to core outputs, 100 um
-
 .ends
