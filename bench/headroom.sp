@@ -54,6 +54,10 @@ xcore vdda vbp vbpc outp outn
 xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
 xload 0 outp outn sherot_load
 
+* wire loads, low cells to the core's outputs, 100 um
+cw_outp outp vdda 10f
+cw_outn outn vdda 10f
+
 * next stage
 xnext_p outp 0 cap_cmim w=25.8u l=25.8u
 xnext_n outn 0 cap_cmim w=25.8u l=25.8u
