@@ -6,9 +6,9 @@ from draw import METAL1, METAL2, Drawing
 ORDER = ["--", "p", "n", "n", "p", "--"]
 
 # segment size and grid, nm
-WIDTH = 2000
-LENGTH = 15210
-PITCH = 3000
+WIDTH = 4000
+LENGTH = 30590
+PITCH = WIDTH + 1000
 STRIP = 300
 RAIL = -1500
 
