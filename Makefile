@@ -36,8 +36,14 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$tmp; exit $$status
 
-doc/sherot_core.png: layout/plot_core.py build/gds/sherot_core.gds
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/plot_core.py $(filter %.gds,$^) $@; status=$$?; rm -rf $$tmp; exit $$status
+# pictures of the drawn core and of every drawn leaf
+PICTURE = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/plot.py $(filter %.gds,$^) $@; status=$$?; rm -rf $$tmp; exit $$status
+doc/sherot_core.png: layout/plot.py build/gds/sherot_core.gds
+	$(PICTURE)
+doc/sherot_leaves.png: layout/plot.py build/gds/sherot_core.gds build/gds/sherot_load.gds build/gds/sherot_bias.gds \
+		build/gds/sherot_clkbuf.gds build/gds/sherot_lsb.gds build/gds/sherot_latch.gds build/gds/sherot_driver.gds
+	$(PICTURE)
+pictures: doc/sherot_core.png doc/sherot_leaves.png
 
 bench/convert_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus > $@
@@ -71,4 +77,4 @@ test: logic layout model
 clean:
 	rm -rf build
 
-.PHONY: all logic model layout convert flow curves crossings test clean
+.PHONY: all logic model layout pictures convert flow curves crossings test clean
