@@ -8,7 +8,7 @@ xn_gpq gp q vssa vssa sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=
 xn_gpx gp gn_sense vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds gp low
 xp_gpq f q vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series switch
 xp_gpx gp gn_sense f vdda sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sets the gp rise slew
-xc_gp gp vssa cap_cmim w=5.2u l=5.2u $ 40 fF, evens out the loads
+xc_gp gp vssa cap_cmim w=3.2u l=8.45u $ 40 fF, evens out the loads, narrow to fit the slice pitch at the area of 5.2u x 5.2u
 xp_gpb gp_inv gp vdda vdda sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, low trip
 xn_gpb gp_inv gp vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong, low trip
 xp_gpd gp_sense gp_inv vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sense buffer
@@ -21,7 +21,7 @@ xn_gnq gn qb vssa vssa sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd
 xn_gnx gn gp_sense vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds gn low
 xp_gnq h qb vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series switch
 xp_gnx gn gp_sense h vdda sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sets the gn rise slew
-xc_gn gn vssa cap_cmim w=5.2u l=5.2u $ 40 fF, evens out the loads
+xc_gn gn vssa cap_cmim w=3.2u l=8.45u $ 40 fF, evens out the loads, narrow to fit the slice pitch at the area of 5.2u x 5.2u
 xp_gnb gn_inv gn vdda vdda sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, low trip
 xn_gnb gn_inv gn vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ strong, low trip
 xp_gnd gn_sense gn_inv vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sense buffer
