@@ -20,8 +20,4 @@ xp_x1 ckb ck vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xn_x1 ckb ck vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, pulls the edges together
 xp_x2 ck ckb vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, pulls the edges together
 xn_x2 ck ckb vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, pulls the edges together
-
-* wire loads
-cw_ck ck vssa 30f $ trunk to 17 latches, 300 um
-cw_ckb ckb vssa 30f $ trunk to 17 latches, 300 um
 .ends sherot_clkbuf
