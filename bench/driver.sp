@@ -20,6 +20,8 @@ cref iref 0 2p
 vclk clock_source 0 pulse({vdd} 0 125n 0.2n 0.2n 124.8n 250n)
 rclk clock_source clk 50
 xclkbuf vdda 0 clk ck ckb sherot_clkbuf
+cw_ck ck 0 30f
+cw_ckb ckb 0 30f
 
 * data pin moves 0.5 ns after each falling edge, so q rises at 250 ns and falls at 500 ns
 vdata data_source 0 pwl(0 0 125.6n 0 125.8n {vddd} 375.6n {vddd} 375.8n 0)

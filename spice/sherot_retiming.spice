@@ -10,6 +10,8 @@
 
 * clock
 xclkbuf vdda vssa clk ck ckb sherot_clkbuf
+cw_ck ck vssa 30f $ trunk to 17 latches, 300 um
+cw_ckb ckb vssa 30f $ trunk to 17 latches, 300 um
 
 * top retiming
 xlatch_top0 vdda vssa ck ckb sel_top0 q_top0 qb_top0 sherot_latch
