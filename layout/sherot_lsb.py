@@ -10,10 +10,11 @@ CASCODE_OFFSET = 4600
 FINGER_WIDTH = CASCODE_OFFSET + 1680
 TAP_OFFSET = FINGER_WIDTH + 520
 FINGER_PITCH = FINGER_WIDTH + 1040
-SWITCH_Y = -3400
-BUS_OUTP = -1300
-BUS_OUTN = -2000
-BOTTOM = -5400
+SWITCH_Y = -3900
+SHIELD = -1000
+BUS_OUTP = -1800
+BUS_OUTN = -2500
+BOTTOM = -5900
 
 # metal2 track heights across the row
 TRACK = {"vdda": 200, "source_link": 1400, "cascode_link": (2400, 3400), "vbp": 4400, "vbpc": -400}
@@ -61,6 +62,8 @@ def finger(x, dummy=False):
 def tap(x):
     via("Activ", "Metal1", x, 1400, rows=8)
     track_via("vdda", x, TRACK["vdda"])
+    box(METAL1, x - 130, SHIELD, x + 130, 600)
+    via("Metal1", "Metal2", x, SHIELD)
 
 
 # finger row: a dummy, the three cells, a dummy, with a tap in every gap
@@ -121,6 +124,9 @@ for index, drain in enumerate(switch_places):
     box(METAL3, drain - 150, middle - 100, drain + 150, TRACK["cascode_link"][1] + 100)
     label(f"source_lsb{index}", sx + 1180, middle)
     box(NWELL, sx - 310, sy - 500, sx + 2160, sy + 800)
+# The output buses swing by half a volt along the whole row, so a vdda shield keeps them off the vbpc track.
+box(METAL2, columns[0] - 665, SHIELD - 150, row_right + 145, SHIELD + 150)
+
 for y, port in ((BUS_OUTP, "outp"), (BUS_OUTN, "outn")):
     box(METAL2, switch_places[0] - 1180, y - 200, switch_places[-1] + 200, y + 200)
     label(port, switch_places[0] - 980, y)
