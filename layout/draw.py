@@ -79,3 +79,58 @@ class Drawing:
         size = self.top.bbox()
         print(f"{self.name}: {size.width() / 1000:.2f} x {size.height() / 1000:.2f} um, "
               f"{size.width() * size.height() / 1e6:.0f} um2, {path}")
+
+
+class Frame:
+    """Local coordinates of a cell, or of one half of a cell drawn as two mirror images about y = height / 2."""
+
+    def __init__(self, drawing, height=0, flip=False):
+        self.drawing = drawing
+        self.height = height
+        self.flip = flip
+
+    def y(self, y):
+        return self.height - y if self.flip else y
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, x1, self.y(y1), x2, self.y(y2))
+
+    def via(self, bottom, upper, x, y):
+        self.drawing.via(bottom, upper, x, self.y(y))
+
+    def place(self, index, x, y):
+        self.drawing.place(index, x, self.y(y), mirror=self.flip)
+
+    def mos(self, kind, width, length, x, y):
+        return Mos(self, kind, width, length, x, y)
+
+    def stack(self, kind, width, lengths, x, y):
+        """Devices in series on one diffusion, left to right; each inner node gets a larger pad of Metal1 for
+        its minimum area."""
+        devices = []
+        for length in lengths:
+            devices.append(self.mos(kind, width, length, x, y))
+            x = devices[-1].right - 300
+        for device in devices[:-1]:
+            self.box(METAL1, device.drain - 150, device.contact - 160, device.drain + 150, device.contact + 160)
+        return devices
+
+
+class Mos:
+    """A single-finger transistor, with the x of its source and drain strips, its diffusion's span and contact
+    height, and its gate's box, in its frame's coordinates."""
+
+    def __init__(self, frame, kind, width, length, x, y):
+        drawing = frame.drawing
+        index = drawing.pcell(kind, w=f"{width}u", l=f"{length}u", ng="1")
+        frame.place(index, x, y)
+        cell = drawing.layout.cell(index)
+        activ = cell.bbox_per_layer(drawing.layout.layer(*ACTIV))
+        gate = cell.bbox_per_layer(drawing.layout.layer(*POLY))
+        self.source = x + 150
+        self.drain = x + activ.right - 150
+        self.right = x + activ.right
+        self.bottom = y
+        self.top = y + activ.top
+        self.contact = y + activ.top // 2
+        self.gate = (x + gate.left, x + gate.right, y + gate.bottom, y + gate.top)

@@ -1,7 +1,7 @@
 import sys
 
 from draw import (ACTIV, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, METAL3, METAL4, METAL5, NWELL, POLY, PSD, TOPMETAL1,
-                  Drawing)
+                  Drawing, Frame)
 
 # The driver stands under its latch at the core's switch pitch, gp side below the vdda rail and gn side above,
 # one the mirror image of the other. gp and gn leave the lower edge 0.68 um apart, as the switch gates stand.
@@ -26,46 +26,6 @@ CAP_ISLAND = 1640
 drawing = Drawing("sherot_driver")
 pcell, place, box, via, label = drawing.pcell, drawing.place, drawing.box, drawing.via, drawing.label
 taps = {}
-flip = False
-
-
-def Y(y):
-    return HEIGHT - y if flip else y
-
-
-def local_box(layer, x1, y1, x2, y2):
-    box(layer, x1, Y(y1), x2, Y(y2))
-
-
-def local_via(bottom, upper, x, y):
-    via(bottom, upper, x, Y(y))
-
-
-class Mos:
-    def __init__(self, kind, width, length, x, y):
-        index = pcell(kind, w=f"{width}u", l=f"{length}u", ng="1")
-        place(index, x, Y(y), mirror=flip)
-        cell = drawing.layout.cell(index)
-        activ = cell.bbox_per_layer(drawing.layout.layer(*ACTIV))
-        gate = cell.bbox_per_layer(drawing.layout.layer(*POLY))
-        self.source = x + 150
-        self.drain = x + activ.right - 150
-        self.right = x + activ.right
-        self.bottom = y
-        self.top = y + activ.top
-        self.contact = y + activ.top // 2
-        self.gate = (x + gate.left, x + gate.right, y + gate.bottom, y + gate.top)
-
-
-def stack(kind, width, lengths, x, y):
-    devices = []
-    for length in lengths:
-        devices.append(Mos(kind, width, length, x, y))
-        x = devices[-1].right - 300
-    # inner nodes get a larger pad of Metal1 for its minimum area
-    for device in devices[:-1]:
-        local_box(METAL1, device.drain - 150, device.contact - 160, device.drain + 150, device.contact + 160)
-    return devices
 
 
 def stub(net, x, y):
@@ -73,11 +33,11 @@ def stub(net, x, y):
     left, right = min(x, column) - 145, max(x, column) + 145
     # a short stub is drawn taller for the minimum area of Metal1
     half = 100 if right - left >= 460 else 160
-    local_box(METAL1, left, y - half, right, y + half)
-    local_via("Metal1", "Metal2", column, y)
+    frame.box(METAL1, left, y - half, right, y + half)
+    frame.via("Metal1", "Metal2", column, y)
     # each side has its own supply columns, on one x
-    key = (net, column, flip) if column == SUPPLY else (net, column)
-    taps.setdefault(key, []).append(Y(y))
+    key = (net, column, frame.flip) if column == SUPPLY else (net, column)
+    taps.setdefault(key, []).append(frame.y(y))
 
 
 def gate(device, net, side=-1):
@@ -85,18 +45,18 @@ def gate(device, net, side=-1):
     centre = (left + right) // 2
     if side < 0:
         pad = device.bottom - 350
-        local_box(POLY, left, pad, right, bottom)
+        frame.box(POLY, left, pad, right, bottom)
     else:
         pad = device.top + 350
-        local_box(POLY, left, top, right, pad)
-    local_via("GatPoly", "Metal1", centre, pad)
+        frame.box(POLY, left, top, right, pad)
+    frame.via("GatPoly", "Metal1", centre, pad)
     stub(net, centre, pad)
 
 
 def landing(x, y):
     # the stacked vias' own Metal3 and Metal4 pads are under the minimum area
     for layer in (METAL3, METAL4):
-        local_box(layer, x - 200, y - 200, x + 200, y + 200)
+        frame.box(layer, x - 200, y - 200, x + 200, y + 200)
 
 
 def ends(device, source, drain):
@@ -105,69 +65,67 @@ def ends(device, source, drain):
 
 
 for side in SIDES:
-    flip = side["flip"]
+    frame = Frame(drawing, HEIGHT, side["flip"])
     out, inv, sense, other, data = side["out"], side["inv"], side["sense"], side["other"], side["input"]
 
     # edge rail and substrate tie
-    local_box(METAL1, 0, 0, WIDTH, 600)
-    local_box(ACTIV, 200, 190, WIDTH - 200, 490)
-    local_box(PSD, 170, 160, WIDTH - 170, 520)
+    frame.box(METAL1, 0, 0, WIDTH, 600)
+    frame.box(ACTIV, 200, 190, WIDTH - 200, 490)
+    frame.box(PSD, 170, 160, WIDTH - 170, 520)
     for x in range(500, WIDTH - 300, 620):
-        local_via("Activ", "Metal1", x, 340)
+        frame.via("Activ", "Metal1", x, 340)
     stub("vssa", SUPPLY, 300)
 
     # snap pair: the output's last 0.3 V, released while the input is low
-    hold, snap = stack("nmos", 0.15, [0.13, 0.3], 700, 1300)
+    hold, snap = frame.stack("nmos", 0.15, [0.13, 0.3], 700, 1300)
     stub("vssa", hold.source, hold.contact)
     stub(out, snap.drain, snap.contact)
     gate(hold, data)
     gate(snap, inv, 1)
 
     # nor pull-downs
-    slow = Mos("nmos", 0.15, 2, 700, 2800)
+    slow = frame.mos("nmos", 0.15, 2, 700, 2800)
     ends(slow, "vssa", out)
     gate(slow, data)
-    cross = Mos("nmos", 0.3, 0.13, 700, 3900)
+    cross = frame.mos("nmos", 0.3, 0.13, 700, 3900)
     ends(cross, "vssa", out)
     gate(cross, other)
 
     # sense inverters, nmos side
-    trip = Mos("nmos", 0.5, 0.13, 700, 5100)
+    trip = frame.mos("nmos", 0.5, 0.13, 700, 5100)
     ends(trip, "vssa", inv)
     gate(trip, out)
-    buffer = Mos("nmos", 0.15, 0.13, side["sense_x"], 6500)
+    buffer = frame.mos("nmos", 0.15, 0.13, side["sense_x"], 6500)
     ends(buffer, "vssa", sense)
     gate(buffer, inv)
 
     # nor pull-up, series switch then the slow device
-    series, pull = stack("pmos", 0.3, [0.13, 1.5], 700, 7600)
+    series, pull = frame.stack("pmos", 0.3, [0.13, 1.5], 700, 7600)
     stub("vdda", series.source, series.contact)
     stub(out, pull.drain, pull.contact)
     gate(series, data)
     gate(pull, other, 1)
 
     # sense inverters, pmos side
-    trip = Mos("pmos", 0.15, 1, 700, 9000)
+    trip = frame.mos("pmos", 0.15, 1, 700, 9000)
     ends(trip, "vdda", inv)
     gate(trip, out)
-    buffer = Mos("pmos", 0.3, 0.13, side["sense_x"], 10100)
+    buffer = frame.mos("pmos", 0.3, 0.13, side["sense_x"], 10100)
     ends(buffer, "vdda", sense)
     gate(buffer, inv)
-    local_box(PSD, 0, 7300, WIDTH, 10700)
-    local_box(NWELL, 0, 7150, WIDTH, MIDDLE)
+    frame.box(PSD, 0, 7300, WIDTH, 10700)
+    frame.box(NWELL, 0, 7150, WIDTH, MIDDLE)
     stub("vdda", SUPPLY, MIDDLE)
 
     # top plate reached through its own island outside the Metal5 plate, bottom plate from the vssa column
-    place(pcell("cmim", w="3.2u", l="8.45u"), CAP_X, Y(CAP_Y) - (8450 if flip else 0))
+    place(pcell("cmim", w="3.2u", l="8.45u"), CAP_X, frame.y(CAP_Y) - (8450 if frame.flip else 0))
     island = COLUMN[out]
-    local_via("Metal2", "TopMetal1", island, CAP_ISLAND)
+    frame.via("Metal2", "TopMetal1", island, CAP_ISLAND)
     landing(island, CAP_ISLAND)
-    local_box(TOPMETAL1, island - 820, CAP_ISLAND, island + 820, CAP_Y + 445)
-    taps[(out, island)].append(Y(CAP_ISLAND))
-    local_via("Metal2", "Metal5", SUPPLY, 3300)
+    frame.box(TOPMETAL1, island - 820, CAP_ISLAND, island + 820, CAP_Y + 445)
+    taps[(out, island)].append(frame.y(CAP_ISLAND))
+    frame.via("Metal2", "Metal5", SUPPLY, 3300)
     landing(SUPPLY, 3300)
-
-flip = False
 
 # vdda rail with its well tie
 box(METAL1, 0, MIDDLE - 500, WIDTH, MIDDLE + 500)

@@ -1,6 +1,6 @@
 import sys
 
-from draw import ACTIV, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, NWELL, POLY, PSD, Drawing
+from draw import ACTIV, METAL1, METAL1_LABEL, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, NWELL, POLY, PSD, Drawing, Frame
 
 # The latch stands over its driver at the core's switch pitch. Rails, taps and wells reach both side edges,
 # so that slices abut, and q and qb leave the lower edge on the driver's own columns.
@@ -12,33 +12,8 @@ CLOCK_TRACK = {"ck": 4200, "ckb": 4800}
 drawing = Drawing("sherot_latch")
 pcell, place, box, via, label = drawing.pcell, drawing.place, drawing.box, drawing.via, drawing.label
 taps = {net: [] for net in COLUMN}
-
-
-class Mos:
-    def __init__(self, kind, width, length, x, y):
-        index = pcell(kind, w=f"{width}u", l=f"{length}u", ng="1")
-        place(index, x, y)
-        cell = drawing.layout.cell(index)
-        activ = cell.bbox_per_layer(drawing.layout.layer(*ACTIV))
-        gate = cell.bbox_per_layer(drawing.layout.layer(*POLY))
-        self.source = x + 150
-        self.drain = x + activ.right - 150
-        self.right = x + activ.right
-        self.bottom = y
-        self.top = y + activ.top
-        self.contact = y + activ.top // 2
-        self.gate = (x + gate.left, x + gate.right, y + gate.bottom, y + gate.top)
-
-
-def stack(kind, width, lengths, x, y):
-    devices = []
-    for length in lengths:
-        devices.append(Mos(kind, width, length, x, y))
-        x = devices[-1].right - 300
-    # inner nodes get a larger pad of Metal1 for its minimum area
-    for device in devices[:-1]:
-        box(METAL1, device.drain - 150, device.contact - 160, device.drain + 150, device.contact + 160)
-    return devices
+frame = Frame(drawing)
+stack = frame.stack
 
 
 def stub(net, x, y):
@@ -94,11 +69,11 @@ gate(n_keep, "q")
 gate(n_ckb, "ckb", 1)
 
 # output inverter
-n_q = Mos("nmos", 0.3, 0.13, 700, 4100)
+n_q = frame.mos("nmos", 0.3, 0.13, 700, 4100)
 stub("vssa", n_q.source, n_q.contact)
 stub("q", n_q.drain, n_q.contact)
 gate(n_q, "qb")
-p_q = Mos("pmos", 0.6, 0.13, 700, 5300)
+p_q = frame.mos("pmos", 0.6, 0.13, 700, 5300)
 stub("vdda", p_q.source, p_q.contact)
 stub("q", p_q.drain, p_q.contact)
 gate(p_q, "qb")
