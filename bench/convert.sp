@@ -4,8 +4,9 @@ sherot convert: 128-sample coded sine through the whole converter, rotation acti
 .include convert_codes.inc
 
 * The charge tolerance is loosened from its default, because the truncation error of tiny
-* device charges forced most time steps.
-.option chgtol=1e-12
+* device charges forced most time steps. At 1e-12 the step no longer followed the 40 fF gate
+* lines, and with every leaf drawn one step across a driver's switching could not be followed.
+.option chgtol=1e-13
 
 .control
 save outp outn vdda vdda#branch

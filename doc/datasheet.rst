@@ -18,7 +18,7 @@ pseudo-random generator. The three lowest bits drive binary cells of 500, 250 an
    sherot_retiming: 17 x sherot_latch (transparent while clk is high) <-- sherot_clkbuf <-- clk
                     17 x sherot_driver (low crossing) --> gp/gn pairs
       v
-   sherot_core (7 x 8 uA, 7 x 1 uA, drawn) + sherot_lsb (500, 250, 125 nA) <-- vbp, vbpc <-- sherot_bias <-- iref
+   sherot_core (7 x 8 uA, 7 x 1 uA) + sherot_lsb (500, 250, 125 nA) <-- vbp, vbpc <-- sherot_bias <-- iref
       v
    outp, outn --> sherot_load (2 x 4 kOhm rppd to vssa) --> next stage (1 pF each)
 
@@ -94,12 +94,13 @@ latches is inside them.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run`` in the .ci/run of commit a67d5a5 on a clean clone. The corners
+Every figure below comes from ``signoff run`` in the .ci/run of commit @RUN@ on a clean clone. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The
-source column says where a figure comes from. "Extracted" means transistors with the core's netlist extracted
-from its drawn layout (capacitance only) and every other analog block on its schematic with estimated wire
-loads. "Model" means the real-number model with its parameters from that corner's and die's block runs on
-the extracted core. A model row gives the worst of 20 dies, each with its own mismatch draw.
+source column says where a figure comes from. "Extracted" means transistors with the netlist of every analog
+leaf extracted from its drawn layout (capacitance only), and the retiming and analog top on their schematics
+with estimated loads for the wires between the leaves. "Model" means the real-number model with its parameters
+from that corner's and die's block runs on the extracted leaves. A model row gives the worst of 20 dies, each
+with its own mismatch draw.
 
 .. list-table::
    :header-rows: 1
@@ -113,37 +114,55 @@ the extracted core. A model row gives the worst of 20 dies, each with its own mi
      - Source
    * - Conversion: largest settled-sample error from a fitted line, 128-sample coded sine, rotation active
      - at most 1 LSB
-     - 0.044 LSB
-     - 0.040 LSB
-     - 0.059 LSB
+     - @CONV_TT@ LSB
+     - @CONV_SLOW@ LSB
+     - @CONV_FAST@ LSB
      - extracted, mismatch off
    * - SFDR, -1 dBFS, 193 cycles in 4096 samples, worst of 20 dies
      - at least 55 dBc
-     - 63.98 dBc
-     - 62.86 dBc
-     - 64.74 dBc
+     - 63.69 dBc
+     - 62.70 dBc
+     - 64.35 dBc
      - model
    * - Full scale (512 LSB of output current)
      - 61.44 to 66.56 uA
      - 64.72 uA
-     - 64.87 uA
+     - 64.88 uA
      - 64.64 uA
      - extracted
    * - Differential endpoint INL, rotation held
      - at most 0.25 LSB
      - 0.063 LSB
-     - 0.056 LSB
-     - 0.076 LSB
+     - 0.057 LSB
+     - 0.075 LSB
      - extracted, mismatch off
    * - Settling error 100 ns after the clock edge, full-scale step
      - at most 0.5 LSB
-     - 0.0001 LSB
-     - 0.0005 LSB
-     - 0.0005 LSB
+     - 0.0022 LSB
+     - 0.0052 LSB
+     - 0.0018 LSB
+     - extracted
+   * - Settling error 100 ns after the clock edge, half-scale step (0 to 256 and back)
+     - at most 0.5 LSB
+     - 0.048 LSB
+     - 0.058 LSB
+     - 0.067 LSB
+     - extracted
+   * - Time after the clock edge to stay within 0.5 LSB, slowest of the four steps
+     -
+     - 39.3 ns
+     - 44.0 ns
+     - 43.0 ns
+     - extracted
+   * - Largest overshoot past the final value, four steps
+     -
+     - 0.60 LSB
+     - 0.05 LSB
+     - 4.19 LSB
      - extracted
    * - Power of the analog blocks, 4 MS/s full-scale sine
      - at most 180 uW
-     - 85.8 uW
+     - @POWER@ uW
      -
      -
      - extracted
@@ -155,76 +174,141 @@ the extracted core. A model row gives the worst of 20 dies, each with its own mi
      - routed block, OpenSTA
    * - Total power
      - at most 200 uW
-     - 93.7 uW
+     - @TOTAL@ uW
      -
      -
      - sum of the two above
    * - Model agreement: rms sample error against the transistors, 128 samples
      - at most 0.5 LSB
-     - 0.0145 LSB
+     - @AGREE@ LSB
      -
      -
      - model against extracted
    * - SFDR, -1 dBFS, 1361 cycles in 4096 samples, worst of 20 dies (stretch)
      - at least 55 dBc
-     - 63.94 dBc
-     - 62.81 dBc
-     - 64.70 dBc
+     - 63.64 dBc
+     - 62.64 dBc
+     - 64.31 dBc
      - model
    * - Dies whose LW-DEM SFDR beats held rotation by 6 dB (stretch)
      - at least 11 of 20
-     - 5 of 20
-     - 5 of 20
-     - 4 of 20
+     - 3 of 20
+     - 3 of 20
+     - 3 of 20
      - model
    * - Median SFDR gain of LW-DEM over held rotation
      - (6 dB, stretch)
-     - 3.58 dB
-     - 3.58 dB
-     - 3.22 dB
+     - 3.21 dB
+     - 3.38 dB
+     - 2.90 dB
      - model
    * - Worst SFDR with rotation held, of 20 dies
      -
-     - 60.63 dBc
-     - 59.38 dBc
-     - 61.47 dBc
+     - 56.32 dBc
+     - 55.34 dBc
+     - 56.97 dBc
      - model
    * - Differential LSB, (V(511) - V(0)) / 511, median of 20 dies
      -
-     - 1.014 mV
-     - 1.107 mV
-     - 0.922 mV
+     - 1.012 mV
+     - 1.104 mV
+     - 0.920 mV
      - extracted
-   * - Headroom: least Vsd - Vdsat of every finger and the reference pair
+   * - Headroom: least Vsd - Vdsat of every finger, every low cell's stack and the reference pair
      - at least 0 mV
-     - 31.5 mV
-     - 22.8 mV
-     - 30.0 mV
+     - 31.2 mV
+     - 22.4 mV
+     - 31.3 mV
      - extracted
    * - Level of the falling switch gate where the rising one passes it
      - at most 0.15 V
-     - 0.071 V
-     - 0.057 V
-     - 0.079 V
-     - schematic
+     - 0.052 V
+     - 0.033 V
+     - 0.065 V
+     - extracted
    * - Excursion of a low cell's switch source node on an edge
      - at most 50 mV
-     - 15.3 mV
-     - 13.3 mV
-     - 21.2 mV
-     - schematic
+     - 15.7 mV
+     - 11.8 mV
+     - 20.8 mV
+     - extracted
    * - Finger mismatch: variance of the seven middle units over their mean squared, mean of 20 dies
      - at most 1.0e-4 (tt), 1.44e-4 (slow)
-     - 4.83e-5
-     - 6.36e-5
-     - 4.00e-5
+     - 6.21e-5
+     - 8.16e-5
+     - 5.14e-5
      - extracted
    * - Model against the same die's array at 32 codes, largest of 20 dies
      - at most 0.1 LSB
-     - 0.029 LSB
-     - 0.029 LSB
-     - 0.041 LSB
+     - 0.038 LSB
+     - 0.040 LSB
+     - 0.047 LSB
      - model against extracted
+
+The settling times and the overshoot come from the settling bench with a 1 ns time step, within about 1 ns and
+0.07 LSB of a 0.2 ns step in a hand run on the schematic at tt. The time to stay within 0.5 LSB jumps by about
+10 ns where the overshoot comes close to 0.5 LSB, because the output then leaves the band once more.
+
+Each drawn leaf is signed off alone on its extracted netlist with rows of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Current of one finger on the bias's vbp and vbpc, drain at 0.6 V
+     - 0.97 to 1.03 uA
+     - 1.0115 uA
+     - 1.0138 uA
+     - 1.0109 uA
+     - extracted bias
+   * - All 63 fingers of the core steered to outp, less all to outn
+     - 60.48 to 65.52 uA
+     - 63.71 uA
+     - 63.86 uA
+     - 63.63 uA
+     - extracted core
+   * - Largest error of the 125, 250 and 500 nA cells against a finger over 8, 4 and 2
+     - at most 0.05 LSB
+     - 0.027 LSB
+     - 0.024 LSB
+     - 0.032 LSB
+     - extracted low cells
+   * - Each output load, the one farther from 4 kOhm
+     - 3.6 to 4.4 kOhm
+     - 4.000 kOhm
+     - 4.357 kOhm
+     - 3.641 kOhm
+     - extracted load
+   * - Mismatch of the two loads, worst of 20 samples
+     - at most 0.5%
+     - 0.25%
+     -
+     -
+     - extracted load
+   * - Level where the driver's gates cross, one slice
+     - at most 0.15 V
+     - 0.054 V
+     - 0.034 V
+     - 0.068 V
+     - extracted slice
+   * - Clock pin's rising edge to the crossing of gp and gn, one slice
+     - at most 20 ns
+     - 10.1 ns
+     - 12.7 ns
+     - 9.4 ns
+     - extracted slice
+   * - Skew between ck and ckb
+     - at most 30 ps
+     - 8.0 ps
+     - 23.1 ps
+     - 12.3 ps
+     - extracted clock buffer
 
 The logic meets its own rows. The self-checking bench in Icarus finds no failure over every code with rotation
 active and held, no output is unknown after reset, and the routed block has no routing violation. Its worst
@@ -243,11 +327,19 @@ tone. For each die the model bench first runs the die's blocks on transistors: e
 loads (voltage over current of each), the full-scale current, 32 codes of the tone, each held until settled, and a
 full-scale step. The model then takes each unit's current, both load resistances, one output resistance, and a
 time constant with a delay. The output resistance is set by the full-scale current against the sum of the
-units read alone, and is shared by the units in proportion to their weights. Its median is 15 MOhm at tt. The
-time constant is 4.35, 5.18 and 3.59 ns and the delay 0.45, 0.41 and 0.48 ns at tt, slow and fast. The delay
-is counted from the switch gates' edges, so the retiming's own delay from the clock pin is not in it. That
-delay is common to every code and moves no spur. Each spectrum is taken from the model's output averaged from
-one rising edge to the next, which is the held waveform that a reconstruction filter sees.
+units read alone, and is shared by the units in proportion to their weights. Its median is 15.6 MOhm at tt.
+The median time constant is 4.52, 5.37 and 3.75 ns and the median delay 0.45, 0.41 and 0.47 ns at tt, slow and
+fast. Each spectrum is taken from the model's output averaged from one rising edge to the next, which is the
+held waveform that a reconstruction filter sees.
+
+The delay is counted from the switch gates' edges, so the retiming's own delay from the clock pin (the slice
+delay, 10.1, 12.7 and 9.4 ns at tt, slow and fast) is not in it. A period average is a two-tap filter of the
+static record whose second tap grows with the delay, so the delay moves the 1361-cycle figure and leaves the
+193-cycle one alone. On the ideal quantised record of the 1361-cycle tone, with each corner's median time
+constant, the retiming's delay lowers the SFDR by 0.37, 0.47 and 0.34 dB at tt, slow and fast (from 73.25 to
+72.88 dBc at tt), while the 193-cycle figure stays at 73.42 dBc. These figures were computed by hand with the
+project's SFDR code on the ideal record, outside any bench. The stretch row spurs_1361 therefore reads a few
+tenths of a dB high.
 
 The model has one time constant and no code-dependent dynamics, so the 1361-cycle figure differs from the
 193-cycle one only by the hold and the settling. The block runs show one code-dependent term that the model
@@ -255,8 +347,9 @@ leaves out: the bias nodes recover from a switching edge over some hundreds of n
 after a large step still moved by up to 8 uV over their last 50 ns (under 0.01 LSB) in a hand run of the
 blocks at tt.
 
-LW-DEM lifts the worst die's SFDR by about 3 dB at every corner, and its median gain over held rotation is 3.2
-to 3.6 dB, with 4 or 5 dies of 20 gaining 6 dB or more. The dem_gain stretch row, which asks for 11 of 20, is
+LW-DEM lifts the worst die's SFDR by 7.4, 7.4 and 7.4 dB at tt, slow and fast over the worst die with rotation
+held, and its median gain over held rotation is 2.9 to 3.4 dB, with 3 dies of 20 gaining 6 dB or more at each
+corner. The dem_gain stretch row, which asks for 11 of 20, is
 not met. Because the rotation is a function of the same code, the converter stays static in the code, and the
 gain stays near the 3 to 5 dB that the design review predicted. The finger mismatch is never raised to chase it.
 
@@ -272,8 +365,16 @@ every code is held at rotation zero until settled, with the switch gates driven 
 
 .. image:: settling_tt.png
 
-The settling bench steps the whole converter from code 0 to 511 and back, and reads the error 100 ns after each
-rising clock edge.
+The settling bench steps the whole converter from code 0 to 511 and back, then from 0 to 256 and back, and
+reads the error 100 ns after each rising clock edge. The plot gives each step at tt against its final value,
+with the 0.5 LSB band shaded. The output stays within 0.5 LSB from 30 to 44 ns after the edge, depending on the
+step and corner. The largest overshoot is 4.19 LSB at fast, on a full-scale step, and 0.60 LSB at tt.
+
+Every top unit's centroid lies at the centre of the core's array, so a linear gradient cancels. A quadratic
+gradient does not, because the mean squared distance of a top unit's fingers from the centre runs from 349 um2
+(units 2 and 3) to 423 um2 (unit 6). A bowl of 1% at 30 um from the centre puts 0.05 LSB between top units, and
+0.03 LSB between the middle units, whose single fingers lie 18 to 368 um2 from the centre. These figures come
+from the finger places of layout/sherot_core.py, computed by hand.
 
 Area, power and bias
 --------------------
@@ -284,19 +385,35 @@ Area, power and bias
 
    * - Item
      - Value
-   * - Drawn core (the 14 upper units and their switch pairs)
-     - 63.9 x 63.3 um, 4046 um2, from layout/sherot_core.py
+   * - Core (the 14 upper units and their switch pairs)
+     - 63.9 x 63.3 um, 4046 um2
+   * - Low cells (500, 250 and 125 nA with their switch pairs)
+     - 118.0 x 10.6 um, 1251 um2
+   * - Bias
+     - 37.9 x 13.3 um, 504 um2
+   * - Loads
+     - 31.4 x 34.1 um, 1070 um2
+   * - Latch (17 in the converter)
+     - 4.7 x 10.1 um, 47 um2
+   * - Driver (17 in the converter)
+     - 4.7 x 23.2 um, 109 um2
+   * - Clock buffer
+     - 7.4 x 14.4 um, 107 um2
+   * - Drawn leaves in all, each once, plus 16 more latches and drivers
+     - 9,630 um2, before the wiring between them
    * - Routed logic
      - 180 cells, 2079 um2 of cells in a core of 3456 um2, die 96.4 x 96.4 um
    * - Analog power at tt, 4 MS/s full-scale sine
-     - 85.8 uW (convert bench, vdda)
+     - @POWER@ uW (convert bench, vdda)
    * - Logic power at typical, same activity
      - 7.94 uW (flow bench, OpenSTA)
    * - Bias loop gain (vbp, copy, sink, vbpc, reference cascode)
-     - -30.7, -28.5 and -32.1 dB at tt, slow and fast, 180 degrees (one loop-breaking .ac run at each corner,
-       by hand, on the schematic)
+     - -30.6, -28.4 and -32.0 dB at tt, slow and fast, 180 degrees (one loop-breaking .ac run at each corner,
+       by hand, on the bias's schematic with the copy drawn as a whole finger)
 
-.. image:: sherot_core.png
+The areas are those that ``make layout`` prints for each leaf's bounding box.
+
+.. image:: sherot_leaves.png
 
 The bias has no amplifier and no self-biased branch, and its one local loop has a DC gain far below unity, so it
 needs neither compensation nor start-up.
@@ -304,11 +421,16 @@ needs neither compensation nor start-up.
 Known limits
 ------------
 
-- The dem_gain stretch row is not met: 5, 5 and 4 of 20 dies gain 6 dB at tt, slow and fast, with a median gain
-  of 3.6, 3.6 and 3.2 dB (model). The static stretch row static_dem_gain, from the same dies' unit currents alone,
+- The dem_gain stretch row is not met: 3 of 20 dies gain 6 dB at each of tt, slow and fast, with a median gain
+  of 3.2, 3.4 and 2.9 dB (model). The static stretch row static_dem_gain, from the same dies' unit currents alone,
   is likewise short.
 - The model leaves out the slow recovery of the bias nodes after an edge and the retiming's delay from the clock
   pin, as stated above.
+- The leaves are drawn and extracted one by one. The wires between them (gate lines, clock trunks, the low cells'
+  outputs) are still estimates in the retiming's and the analog top's schematics, and no layout yet shows that
+  the leaves connect as the schematic says.
+- The core's and the low cells' substrate ties are drawn but wait for a parent to connect them, so their
+  extraction names the substrate untied_substrate.
 - No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, and
   no .noise estimate has been made.
 - The crossings of the process, supply, temperature and passives ranges beyond the three corners were run once
@@ -317,4 +439,4 @@ Known limits
 - signoff/pending lists no open row.
 
 The plots are drawn by ``python3 -m sherot.curves`` (python/sherot/curves.py) from the records of the same CI
-run, and the picture of the core by layout/plot_core.py.
+run, and the pictures of the layouts by layout/plot.py (``make pictures``).

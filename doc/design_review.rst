@@ -5,8 +5,10 @@ The plan was reviewed against the specification before any circuit was drawn, by
 small NumPy model of the selection rule for the mismatch figures. A second reading of the plan and the
 specification added case 10. A review of the first cut on the schematic, with short simulations at one corner
 each, added cases 11 to 17, and a review of the plan for the model, the array bench and the CI budget added
-cases 18 to 21. Each case below names the failing case, its severity, the fix taken into the plan,
-and the test or run of the project that covers it. Every covering part is built.
+cases 18 to 21. A review of the signed-off converter, with short runs at one corner each, added cases 22 to 27,
+and a review of the plan for drawing every leaf added cases 28 and 29. Each case below names the failing case,
+its severity, the fix taken into the plan, and the test or run of the project that covers it. Every covering
+part is built, apart from the placing scripts of case 28, which come with the channel and the macro.
 
 .. list-table::
    :header-rows: 1
@@ -141,8 +143,9 @@ and the test or run of the project that covers it. Every covering part is built.
        outp at all.
      - misleads
      - The headroom bench compares each finger's node voltages (vdda to its mid node, mid node to the unit's source
-       node) at code 511 and over both full-scale steps with the saturation voltages of the bias's replica finger,
-       which stays schematic, and includes the reference pair's own margins.
+       node) at code 511 and over both full-scale steps with the saturation voltages of a replica finger, and
+       includes the reference pair's own margins. Since the bias is drawn, the replica is a schematic finger in
+       the headroom deck, on vbp and vbpc with top unit 0's drain voltage.
      - headroom row at every corner
    * - 18
      - The model turns currents into volts with a fixed 4 kOhm, while the kit's rppd runs about 9% high at slow and
@@ -174,3 +177,61 @@ and the test or run of the project that covers it. Every covering part is built.
      - Each die's variance of its middle units over their mean squared is judged with the statistic mean, against
        1.0e-4 at tt and 1.44e-4 at slow, the squares of the finger budgets.
      - rows finger_mismatch_tt and finger_mismatch_slow
+   * - 22
+     - The headroom bench read the core's fingers and the reference pair only. At ss, 1.08 V and -40 C with code
+       511 the low cells' switch source nodes sit about 60 mV above a top unit's, because their 0.3/0.13 um
+       switches need more gate drive, so a change to the low cells that ate their margin would show only as INL.
+     - low
+     - Every low cell's mid and source nodes are labelled in the drawn cell and the headroom figure includes each
+       cell's stack of sources and of cascodes, against the saturation voltages of a unit finger, because each
+       stack runs at a finger's current density.
+     - headroom row at every corner (lsb_mv, its low-cell part)
+   * - 23
+     - The model counts its delay from the switch gates' edges, while the retiming adds about 10 ns from the clock
+       pin. A period average is a two-tap filter of the static record, so that delay lowers the 1361-cycle tone's
+       SFDR by a few tenths of a dB. The 193-cycle tone does not move.
+     - low
+     - The datasheet states the effect, computed on the ideal record with each corner's slice delay.
+     - spurs_1361 stretch row; the datasheet's note on the model's delay
+   * - 24
+     - The settling bench read the error 100 ns after a full-scale edge only, and a one-pole model cannot show an
+       overshoot or a slower half-scale step.
+     - low
+     - The settling bench adds a step from 0 to 256 and back, and prints the time to stay within 0.5 LSB after every
+       edge and the largest overshoot past the final value, with a 1 ns time step. The datasheet states both.
+     - settling and settling_half rows at every corner; settle_*_ns and overshoot_lsb printed
+   * - 25
+     - Every top unit's centroid is the array's centre, but the mean squared distance of a unit's fingers from it
+       runs from 349 to 423 um2, so a quadratic gradient is not cancelled. A 1% bowl at 30 um gives about 0.05 LSB
+       between top units.
+     - low
+     - None for the specification, which asks for a common centroid. The datasheet states the spread.
+     - none
+   * - 26
+     - The linearity bench and the model bench's block run drive the switch gates from bench sources through
+       2 kOhm, in place of the latches and drivers.
+     - low
+     - Kept. The drivers' static levels are the rails, so the figures do not move, and the README states it. The
+       convert and agreement benches run the whole path from the logic.
+     - conversion and agreement rows
+   * - 27
+     - The README gave the full scale as 1.1 to 1.4% above 64 uA, where fast read 1.0%.
+     - low
+     - The figure is corrected.
+     - none
+   * - 28
+     - The core's switch wells reach within 0.69 um of its lower edge, so a drawn slice's vdda well 1.0 um below it
+       would stand 1.69 um away, under the 1.8 um of NW.b1, which the kit's DRC deck does not hold, while the
+       core's own check sees the core alone.
+     - misleads
+     - Every script that places drawn cells checks 1.8 um between wells on different nets on its flattened layout
+       and fails the build. Each leaf's script runs the check on its own cell through the shared drawing module,
+       and nothing in another well may stand within 1.11 um below the core.
+     - each leaf's script (make layout); the channel and macro scripts, which place the leaves, are not built yet
+   * - 29
+     - The driver's two 40 fF MIM capacitors were 5.2 um squares, wider than the core's switch pitch of 4.7 um, so
+       a row of slices could not sit under the switch row and the gate lines would jog.
+     - misleads
+     - Each capacitor is a 3.2 by 8.45 um rectangle of the same area, stacked along the driver, and the latch and
+       driver are each drawn 4.7 um wide so that they stack into one slice at the switch pitch.
+     - sherot_retiming configuration (DRC, LVS, and the slice's rows on its extraction)

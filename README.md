@@ -16,10 +16,14 @@ sherot_logic: register on the falling edge of clk, rotation encoder, two 7-unit 
 sherot_retiming: 17 x sherot_latch (transparent while clk is high) <-- sherot_clkbuf <-- clk
                  17 x sherot_driver (low crossing) --> gp/gn pairs
    v
-sherot_core (7 x 8 uA, 7 x 1 uA, drawn) + sherot_lsb (500, 250, 125 nA) <-- vbp, vbpc <-- sherot_bias <-- iref (2 uA)
+sherot_core (7 x 8 uA, 7 x 1 uA) + sherot_lsb (500, 250, 125 nA) <-- vbp, vbpc <-- sherot_bias <-- iref (2 uA)
    v
 outp, outn --> sherot_load (2 x 4 kOhm rppd to vssa) --> next stage (1 pF each, in the testbench)
 ```
+
+Every analog leaf (sherot_bias, sherot_core, sherot_lsb, sherot_latch, sherot_driver, sherot_clkbuf and
+sherot_load) is drawn, and every bench simulates the netlists extracted from their layouts. The retiming
+and the analog top are schematics that place the leaves, with estimated loads for the wires between them.
 
 The bias is a wide-swing cascode mirror of the 2 uA reference. Its reference pair is two replicas of a unit
 finger, and the reference cascode takes a gate 47 mV above the core's cascode gate (vbpc_ref), so that both
@@ -34,67 +38,79 @@ dies at each corner. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from `signoff run` in the .ci/run of commit a67d5a5 on a clean clone, which ended in
-SIGNOFF PASS for both configurations. Transistor figures are on the core's netlist extracted from its drawn
-layout (capacitance only), with every other block on its schematic with estimated wire loads ("extracted"
-below); the latch race and driver benches hold no core ("schematic"). Model figures come from the real-number
-model, whose parameters come from each die's block runs on the extracted core. The corners are those of the
-locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs
-passives). A model row with 20 dies gives the worst die, each die drawn with its own mismatch seed. The datasheet,
+Every figure below comes from `signoff run` in the .ci/run of commit @RUN@ on a clean clone, which ended in
+SIGNOFF PASS for every configuration. Transistor figures are on the netlists extracted from the drawn layouts of
+every analog leaf (capacitance only), with the retiming and the analog top on their schematics and estimated
+loads for the wires between the leaves ("extracted" below). Model figures come from the real-number model,
+whose parameters come from each die's block runs on the extracted leaves. The corners are those of the locked
+limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A
+model row with 20 dies gives the worst die, each die drawn with its own mismatch seed. The datasheet,
 doc/datasheet.rst, gives the same figures as a reference manual.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.044 LSB | 0.040 LSB | 0.059 LSB | extracted |
-| spurs | model.sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.98 dBc | 62.86 dBc | 64.74 dBc | model |
-| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 64.72 uA | 64.87 uA | 64.64 uA | extracted |
-| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.063 LSB | 0.056 LSB | 0.076 LSB | extracted |
-| settling | settling.error_lsb | at most 0.5 LSB | 0.0001 LSB | 0.0005 LSB | 0.0005 LSB | extracted |
-| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 85.8 uW | | | extracted |
+| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | @CONV_TT@ LSB | @CONV_SLOW@ LSB | @CONV_FAST@ LSB | extracted |
+| spurs | model.sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.69 dBc | 62.70 dBc | 64.35 dBc | model |
+| full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 64.72 uA | 64.88 uA | 64.64 uA | extracted |
+| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.063 LSB | 0.057 LSB | 0.075 LSB | extracted |
+| settling | settling.error_lsb | at most 0.5 LSB | 0.0022 LSB | 0.0052 LSB | 0.0018 LSB | extracted |
+| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | @POWER@ uW | | | extracted |
 | logic_power (stretch, no limit) | flow.power_uw | | 7.94 uW | | | routed logic, OpenSTA at typical |
-| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | 93.7 uW | | | sum |
-| agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | 0.0145 LSB | | | model against extracted |
+| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | @TOTAL@ uW | | | sum |
+| agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | @AGREE@ LSB | | | model against extracted |
 | logic_bench | logic.failures | 0 | 0 | | | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus |
 | logic_route | flow.drc_violations | 0 | 0 | | | routed logic |
 | logic_setup | flow.setup_slack_ns, worst of slow and fast Liberty | at least 0 ns | 24.36 ns | | | routed logic, OpenSTA |
 | logic_hold | flow.hold_slack_ns, worst of slow and fast Liberty | at least 0 ns | 0.0925 ns | | | routed logic, OpenSTA |
-| spurs_1361 (stretch) | model.sfdr_1361_dbc, worst of 20 dies | at least 55 dBc | 63.94 dBc | 62.81 dBc | 64.70 dBc | model |
-| dem_gain (stretch) | model.dem_gain_hit, share of 20 dies | at least 0.55 | 0.25 (missed) | 0.25 (missed) | 0.20 (missed) | model |
-| headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.5 mV | 22.8 mV | 30.0 mV | extracted |
-| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.071 V | 0.057 V | 0.079 V | schematic |
-| lsb_kick (own row) | driver.lsb_dv_mv | at most 50 mV | 15.3 mV | 13.3 mV | 21.2 mV | schematic |
-| latch_race (own row, slow) | latch_race.margin_ps | at least 0 ps | | 355 ps | | schematic |
-| finger_mismatch_tt, finger_mismatch_slow (own rows) | model.finger_var, mean of 20 dies | at most 1.0e-4 (tt), 1.44e-4 (slow) | 4.83e-5 | 6.36e-5 | 4.00e-5 (printed) | extracted |
-| static_sfdr (own row) | model.static_sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.96 dBc | 62.83 dBc | 64.72 dBc | extracted unit currents |
-| static_error (own row) | model.static_error_lsb, worst of 20 dies | at most 0.1 LSB | 0.029 LSB | 0.029 LSB | 0.041 LSB | model against extracted |
-| spurs_two_dies (own row, target of a fault) | model.sfdr_dbc, worst of dies 1 and 2 | at least 55 dBc | 63.98 dBc | | | model |
-| die_full_scale (stretch) | model.gain_error_pct, 20 dies | -4 to 4% | 0.54 to 2.48% | 0.64 to 2.95% | 0.49 to 2.21% | extracted unit currents |
-| static_dem_gain (stretch) | model.static_dem_gain_db, worst of 20 dies | at least 6 dB | -1.97 dB (missed) | -1.89 dB (missed) | -1.34 dB (missed) | extracted unit currents |
-| core_current (sherot_core.toml, own row) | core.core_ua | 60.48 to 65.52 uA | 63.71 uA | 63.86 uA | 63.63 uA | extracted |
+| spurs_1361 (stretch) | model.sfdr_1361_dbc, worst of 20 dies | at least 55 dBc | 63.64 dBc | 62.64 dBc | 64.31 dBc | model |
+| dem_gain (stretch) | model.dem_gain_hit, share of 20 dies | at least 0.55 | 0.15 (missed) | 0.15 (missed) | 0.15 (missed) | model |
+| headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.2 mV | 22.4 mV | 31.3 mV | extracted |
+| settling_half (own row) | settling.half_error_lsb | at most 0.5 LSB | 0.048 LSB | 0.058 LSB | 0.067 LSB | extracted |
+| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.052 V | 0.033 V | 0.065 V | extracted |
+| lsb_kick (own row) | driver.lsb_dv_mv | at most 50 mV | 15.7 mV | 11.8 mV | 20.8 mV | extracted |
+| latch_race (own row, slow) | latch_race.margin_ps | at least 0 ps | | 600 ps | | extracted |
+| finger_mismatch_tt, finger_mismatch_slow (own rows) | model.finger_var, mean of 20 dies | at most 1.0e-4 (tt), 1.44e-4 (slow) | 6.21e-5 | 8.16e-5 | 5.14e-5 (printed) | extracted |
+| static_sfdr (own row) | model.static_sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.66 dBc | 62.64 dBc | 64.33 dBc | extracted unit currents |
+| static_error (own row) | model.static_error_lsb, worst of 20 dies | at most 0.1 LSB | 0.038 LSB | 0.040 LSB | 0.047 LSB | model against extracted |
+| spurs_two_dies (own row, target of a fault) | model.sfdr_dbc, worst of dies 1 and 2 | at least 55 dBc | 65.92 dBc | | | model |
+| die_full_scale (stretch) | model.gain_error_pct, 20 dies | -4 to 4% | 0.10 to 2.32% | 0.19 to 2.77% | 0.07 to 2.11% | extracted unit currents |
+| static_dem_gain (stretch) | model.static_dem_gain_db, worst of 20 dies | at least 6 dB | -4.70 dB (missed) | -5.46 dB (missed) | -4.22 dB (missed) | extracted unit currents |
+| core_current (sherot_core.toml, own row) | core.core_ua | 60.48 to 65.52 uA | 63.71 uA | 63.86 uA | 63.63 uA | extracted core |
+| bias_finger (sherot_bias.toml, own row) | bias.finger_ua | 0.97 to 1.03 uA | 1.0115 uA | 1.0138 uA | 1.0109 uA | extracted bias |
+| lsb_weight (sherot_lsb.toml, own row) | lsb.lsb_error_lsb | at most 0.05 LSB | 0.027 LSB | 0.024 LSB | 0.032 LSB | extracted low cells |
+| load_value (sherot_load.toml, own row) | load.load_ohm, the load farther from 4 kOhm | 3600 to 4400 Ohm | 4000 Ohm | 4357 Ohm | 3641 Ohm | extracted load |
+| load_match (sherot_load.toml, own row, 20 samples at tt) | load.load_match_pct, worst sample | at most 0.5% | 0.25% | | | extracted load |
+| driver_crossing (sherot_retiming.toml, own row) | slice.crossing_v | at most 0.15 V | 0.054 V | 0.034 V | 0.068 V | extracted slice |
+| slice_delay (sherot_retiming.toml, own row) | slice.delay_ns | at most 20 ns | 10.1 ns | 12.7 ns | 9.4 ns | extracted slice |
+| clock_skew (sherot_retiming.toml, own row) | slice.skew_ps | at most 30 ps | 8.0 ps | 23.1 ps | 12.3 ps | extracted clock buffer |
 
 All four planted faults were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
 (spurs_two_dies; the core's schematic and layout script are patched together and the GDS is rebuilt),
 fault_logic_wrap8 (logic_bench) and, in sherot_core.toml, fault_layout_trunk (lvs).
 
-The model's median gain of LW-DEM over held rotation is 3.6 dB at tt, 3.6 dB at slow and 3.2 dB at fast, and 5,
-5 and 4 dies of 20 gain 6 dB or more. The dem_gain stretch row (11 of 20) stays short, as the design review
+The settling bench also prints how long the output takes to stay within 0.5 LSB after each of its four edges,
+30 to 44 ns over the steps and corners (39.3, 44.0 and 43.0 ns for the slowest step at tt, slow and fast), and
+the largest overshoot past the final value, 0.60, 0.05 and 4.19 LSB. The headroom figure's parts are the
+fingers (75.2, 65.1 and 81.7 mV), the low cells' stacks (72.9, 62.7 and 79.4 mV) and the reference pair (31.2,
+22.4 and 31.3 mV), which binds.
+
+The model's median gain of LW-DEM over held rotation is 3.2 dB at tt, 3.4 dB at slow and 2.9 dB at fast, and 3
+dies of 20 gain 6 dB or more at each corner. The dem_gain stretch row (11 of 20) stays short, as the design review
 expects: the rotation is a function of the same code, so the converter stays static in the code. With rotation
-held the worst die reads 60.6, 59.4 and 61.5 dBc. The model's own parameters, median over the 20 dies, are:
+held the worst die reads 56.3, 55.3 and 57.0 dBc. The model's own parameters, median over the 20 dies, are:
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| differential LSB, (V(511) - V(0)) / 511 | 1.014 mV | 1.107 mV | 0.922 mV |
-| load_p, load_n | 4003, 4008 Ohm | 4360, 4366 Ohm | 3644, 3649 Ohm |
-| output resistance of the whole array | 15.4 MOhm | 22.2 MOhm | 10.5 MOhm |
-| time constant | 4.35 ns | 5.18 ns | 3.59 ns |
-| delay after the switch gates' edge | 0.45 ns | 0.41 ns | 0.48 ns |
+| differential LSB, (V(511) - V(0)) / 511 | 1.012 mV | 1.104 mV | 0.920 mV |
+| load_p, load_n | 4003, 4003 Ohm | 4360, 4361 Ohm | 3644, 3645 Ohm |
+| output resistance of the whole array | 15.6 MOhm | 23.3 MOhm | 10.2 MOhm |
+| time constant | 4.52 ns | 5.37 ns | 3.75 ns |
+| delay after the switch gates' edge | 0.45 ns | 0.41 ns | 0.47 ns |
 
-The headroom figure is the least of two margins: every finger's source and cascode (74.7, 64.8 and 81.6 mV at
-tt, slow and fast in the run of commit bdeacc9) and the bias's reference pair (31.5, 22.8 and 30.0 mV), which
-binds. The full scale sits 1.1 to 1.4% above 64 uA. The reference pair's source runs with about 45 mV less
-drain voltage than a core finger's, and the 100 MOhm of the bench reference adds about 0.3%. The power at slow
-and fast is printed by the same bench, while the limit applies at tt alone.
+The full scale sits 1.0 to 1.4% above 64 uA (64.64 uA at fast to 64.88 uA at slow). The reference pair's source
+runs with about 45 mV less drain voltage than a core finger's, and the 100 MOhm of the bench reference adds about
+0.3%. The power at slow and fast is printed by the same bench, while the limit applies at tt alone.
 
 The routed logic's earliest select line moves 0.59 ns after the falling edge at the clk pin (fast Liberty;
 1.35 ns at slow), and its hold slack at fast is the flow's hold margin of 0.1 ns less 7.5 ps.
@@ -109,22 +125,33 @@ code from the samples of the CI run of commit bdeacc9 (extracted core). The data
 (doc/transfer.png, doc/spectrum_tt.png, doc/sfdr_dies.png and doc/settling_tt.png) are drawn by
 `make curves` from the records of the CI run of commit a67d5a5.
 
-## Drawn core
+## Drawn blocks
 
-The core (the 7 top and 7 middle units with their switch pairs) is drawn by layout/sherot_core.py from the
-kit's PCells (`make layout`, which writes build/gds/sherot_core.gds). It measures 63.9 x 63.3 um, 4046 um2. The
-63 unit fingers and one dummy stand in an 8 x 8 common-centroid array inside a ring of 36 dummy fingers. Each top
-unit holds one finger in every row, placed point-symmetric about the array's centre, and the seven middle
-fingers stand in the two centre columns. The 14 switch pairs sit in a row below the array, each in its own n-well
-tied to its source node and drawn at least 1.8 um from every other well, which the script checks because the
-kit's DRC deck does not. Each finger's mid node is labelled with its schematic name, so that the headroom bench
-can probe it on the extracted netlist.
-
-![The drawn core](doc/sherot_core.png)
-
-signoff/sherot_core.toml signs the core off alone: DRC, LVS, extraction, and the row core_current (all 14 units
-to outp less all to outn, 60.48 to 65.52 uA, the project's own row). In signoff/sherot.toml the core has its
+Each leaf is drawn by its own KLayout script in layout/ from the kit's PCells, through a small module of drawing
+helpers (layout/draw.py). `make layout` writes every GDS into build/gds/. Each script checks 1.8 um between
+n-wells on different nets on its flattened layout and fails the build on a violation, because the kit's DRC
+deck holds only 0.62 um there. Every inner net that a bench reads is labelled with its schematic name, so that it
+keeps that name after extraction. Each leaf is signed off alone in a configuration of kind analog (DRC, LVS,
+extraction and one row on its extracted netlist at tt, slow and fast), and in signoff/sherot.toml each has its
 layout, so every bench that includes it simulates its extracted netlist (capacitance only).
+
+| Leaf | Size | Matching and drawing | Configuration and row |
+|---|---|---|---|
+| sherot_core | 63.9 x 63.3 um, 4046 um2 | 63 unit fingers and one dummy in an 8 x 8 common-centroid array inside a ring of 36 dummy fingers; each top unit holds one finger in every row, point-symmetric about the centre, and the seven middle fingers stand in the two centre columns; 14 switch pairs in a row below, each in its own n-well tied to its source node | sherot_core.toml: core_current |
+| sherot_bias | 37.9 x 13.3 um, 504 um2 | reference pair and copy as unit fingers in one row between two dummy fingers, in the core's orientation; sink pair side by side; the lift resistor folded into three rppd segments | sherot_bias.toml: bias_finger |
+| sherot_lsb | 118.0 x 10.6 um, 1251 um2 | the 14 series fingers in one row between two dummies, each cell's stack together; three switch pairs in their own wells; a vdda shield between the output buses and vbpc | sherot_lsb.toml: lsb_weight |
+| sherot_load | 31.4 x 34.1 um, 1070 um2 | each load two rppd segments of 4 x 30.59 um, drawn A B B A with a dummy segment at each end | sherot_load.toml: load_value, load_match |
+| sherot_latch | 4.7 x 10.1 um, 47 um2 | drawn at the core's switch pitch, to stack over the driver as one slice | sherot_retiming.toml: slice_delay |
+| sherot_driver | 4.7 x 23.2 um, 109 um2 | at the switch pitch, its two 40 fF MIM capacitors 3.2 x 8.45 um rectangles of the 5.2 um square's area | sherot_retiming.toml: driver_crossing |
+| sherot_clkbuf | 7.4 x 14.4 um, 107 um2 | ck and ckb paths as mirror images, leaving on wires of equal length | sherot_retiming.toml: clock_skew |
+
+The sizes are those that `make layout` prints. Each script places its cell's substrate tie. The core and the low
+cells have no ground port, so their ties stay unconnected until a parent wires them, and their extraction names
+the substrate untied_substrate.
+
+![The drawn leaves](doc/sherot_leaves.png)
+
+The picture is drawn by `make pictures` (layout/plot.py), which also draws the core alone (doc/sherot_core.png).
 
 ## CPU time
 
@@ -169,7 +196,7 @@ The tests run the Python tests, then `signoff run` on every configuration in sig
     make test
 
 `.ci/run` installs what the tests use, builds everything from source (`make all`: the logic's Verilator model
-for d_cosim, the real-number model's sample bench in Verilator, and the core's GDS) and runs `make test`.
+for d_cosim, the real-number model's sample bench in Verilator, and every leaf's GDS) and runs `make test`.
 
 `make flow` takes the logic through the kit's stock OpenROAD-flow-scripts flow and prints the flow bench's
 figures, as the flow bench does in CI.
@@ -180,6 +207,9 @@ figures, as the flow bench does in CI.
 `make crossings` runs each block's shortest bench once at the corner crossings that the supply and
 temperature ranges allow, outside CI, and writes doc/crossings.rst.
 
+`make pictures` draws the pictures of the drawn core and of every drawn leaf (doc/sherot_core.png and
+doc/sherot_leaves.png) from the GDS that `make layout` writes.
+
 ## Tools
 
 | Tool | Use |
@@ -188,8 +218,8 @@ temperature ranges allow, outside CI, and writes doc/crossings.rst.
 | ngspice 45 | every transistor bench, with the kit's PSP models through OSDI |
 | Verilator | the logic, compiled by ngspice's vlnggen for d_cosim, and the real-number model's sample bench (`make model`) |
 | Icarus Verilog 13 | the logic bench: the logic with the real-number model |
-| KLayout with its Python module | the core's layout script with the kit's PCells, and the picture of the core |
-| Magic and netgen | extraction and LVS of the core, run by signoff |
+| KLayout with its Python module | every leaf's layout script with the kit's PCells, and the pictures of the leaves |
+| Magic and netgen | extraction and LVS of every drawn leaf, run by signoff |
 | Python 3.11 with NumPy and pytest | measurement code (python/sherot) and its tests; matplotlib for the plots of `make convert` and `make curves` |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the logic's synthesis, place and route on the kit's standard cells (flow bench, `make flow`), and OpenSTA for its timing and power |
 | IHP SG13G2 in $PDK_ROOT | device models and PCells |
@@ -199,14 +229,14 @@ temperature ranges allow, outside CI, and writes doc/crossings.rst.
 | Folder | Content |
 |---|---|
 | spice/ | one SPICE subcircuit for each analog block, the retiming group sherot_retiming.spice and the analog top sherot_analog.spice |
-| layout/ | the core's KLayout script and its picture script |
+| layout/ | each leaf's KLayout script, the shared drawing helpers (draw.py) and the picture script (plot.py) |
 | rtl/ | the logic (sherot_logic.sv) and its d_cosim wrapper (sherot_cosim.sv) |
 | model/ | the real-number model (sherot_model.sv) and its sample bench (sherot_model_bench.sv) |
 | flow/ | the flow bench's OpenROAD-flow-scripts configuration, SDC and OpenSTA scripts |
 | bench/ | ngspice testbench decks and their includes, the model bench's block circuit, and the logic bench |
 | python/sherot/ | stimulus, line fit, INL, SFDR, unit figures, the model, agreement and flow benches, record checks, the datasheet's curves and the crossings run |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | sherot.toml, the locked limits sherot.limits.toml, sherot_core.toml, and the open items in pending |
+| signoff/ | sherot.toml, the locked limits sherot.limits.toml, one configuration for each drawn leaf or group of leaves (sherot_core, sherot_bias, sherot_lsb, sherot_load, sherot_retiming), and the open items in pending |
 | doc/ | datasheet, design review table, corner crossings (generated), notes on design failures, plots |
 
 ## Benches
@@ -226,8 +256,8 @@ so that its nets keep their names after extraction.
 |---|---|---|
 | convert | 128 samples of round(255.5 + 255.5 sin(2 pi 7 k / 128)), rotation active, each sample read 240 ns after the rising edge that applies it | max_error_lsb (post script python/sherot/measure.py), p_analog_uw (vdda power over the 128 periods) |
 | fullscale | code 0, then 511, three periods each | ifs_ua = (I(outp) at 511 - I(outp) at 0) x 512/511 |
-| settling | steps 0 to 511 and 511 to 0 | error_lsb 100 ns after each rising edge |
-| headroom | retiming, bias, core and low cells at the top level; every select line steps 0 to 1 to 0 through 2 kOhm, so the switches move on two rising edges | headroom_mv: least Vsd - Vdsat over every finger's source (vdda to its mid node) and cascode (mid node to the unit's source node), against the saturation voltages of the bias's replica finger, and over the reference pair, from 100 ns before the first step to the end |
+| settling | steps 0 to 511, 511 to 0, 0 to 256 and 256 to 0, each held three periods, with a 1 ns time step | error_lsb (full-scale steps) and half_error_lsb (half-scale steps) 100 ns after each rising edge; settle_up_ns, settle_down_ns, settle_half_up_ns and settle_half_down_ns, the time after each edge from which the output stays within 0.5 LSB of its final value; overshoot_lsb, the largest excursion past the final value |
+| headroom | retiming, bias, core and low cells at the top level; every select line steps 0 to 1 to 0 through 2 kOhm, so the switches move on two rising edges | headroom_mv: least Vsd - Vdsat over every finger's source (vdda to its mid node) and cascode (mid node to the unit's source node), over every low cell's stack of sources and of cascodes, and over the reference pair, from 100 ns before the first step to the end. The saturation voltages come from a schematic replica of a unit finger in the deck, on vbp and vbpc with its drain following top unit 0's source node; finger_mv, lsb_mv and reference_mv give each part |
 | linearity | all 512 codes at rotation zero in Gray order, switch gates driven from the code bits and their complements through 2 kOhm (the latches and drivers are left out); each code held until the output settles (55 ns, plus 5 ns for each bit position of the bit that moved) and sampled at the close of its hold, in one ngspice process | inl_lsb (differential, endpoint; post script python/sherot/measure.py) |
 | driver | one latch driving top unit 0 and the three low cells through drivers of their own, both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of top unit 0's source node), lsb_dv_mv (largest excursion of a low cell's source node) |
 | latch_race | one latch with 16 more as clock load and a driver as its load; data to 1.32 V through 2 kOhm with 0.2 ns edges, rising after one falling clock edge and falling after the next, its delay stepped down from 0.6 ns in 100, 20 and 5 ps to the first miss | margin_ps (0.2 ns less the earliest delay still held) |
@@ -236,6 +266,10 @@ so that its nets keep their names after extraction.
 | flow | rtl/sherot_logic.sv through the kit's stock OpenROAD-flow-scripts flow (flow/config.mk, flow/constraint.sdc) in build/flow, run once for all corners. OpenSTA times the routed design with its extracted parasitics at the slow and the fast Liberty, each alone, under the SDC's 5% derate. It reports the power at the typical Liberty, with each code bit's toggle rate and duty taken from the full-scale tone of 193 cycles in 4096 samples, and dem_en and rst_n high | drc_violations, setup_slack_ns, hold_slack_ns and earliest_output_ns (worst of both corners, with each corner's own beside it), power_uw (python/sherot/flow.py, which fails where an output moves under 0.5 ns after the falling edge) |
 | logic (Icarus) | reset with unknown code and dem_en, then every code 0 to 511 with rotation active and again with it held, one code a period | failures (codes whose selection or settled model output is wrong, and reset checks whose selection is not all zero), reset_unknowns (unknown output bits under and just after reset) |
 | core (sherot_core.toml) | the core alone with its gates from bench sources through 1 kOhm, the bias and load around it, all units to outp then to outn, as operating points | core_ua |
+| bias (sherot_bias.toml) | the drawn bias from the bench reference, and one schematic finger on vbp and vbpc with its drain held at 0.6 V, over 3 us | finger_ua, the finger's current averaged over the last microsecond |
+| lsb (sherot_lsb.toml) | the bias on its schematic, the drawn low cells with outp and outn held at 0.15 V, and a schematic finger with its own switch into 0.15 V; every cell to outn, then each cell to outp in turn, 2 us each | lsb_error_lsb, the largest error of the three cells against the finger's current over 8, 4 and 2 |
+| load (sherot_load.toml) | the drawn loads, 32 uA into each side through 10 MOhm, with the next stage | load_ohm (the load farther from 4 kOhm), load_match_pct (100 x \|load_p / load_n - 1\|) |
+| slice (sherot_retiming.toml) | the drawn clock buffer, one drawn latch and driver with 16 more latches as clock load and 30 fF trunk estimates, the clock pin through 50 Ohm, data through 2 kOhm moving 0.5 ns after a falling edge, and a top unit's switch pair fed 8 uA as the driver's load | crossing_v, delay_ns (clock pin's rising edge to the crossing of gp and gn), skew_ps (ck against ckb, both edges) |
 
 The logic bench, bench/sherot_logic_bench.sv, is a self-checking SystemVerilog testbench that signoff runs
 through Icarus (`iverilog -g2012`, `vvp -n`). It drives rtl/sherot_logic.sv and feeds its selection to the
