@@ -13,6 +13,8 @@ import klayout.lay as lay
 HIDDEN = {(63, 0), (8, 25), (10, 25), (30, 25), (67, 25), (126, 25), (51, 0), (40, 0)}
 ROW_WIDTH = 180.0
 GAP = 8.0
+# caption width of one character at the pictures' scale, um
+CHARACTER = 1.5
 
 
 def caption(view, box, text):
@@ -26,7 +28,8 @@ def caption(view, box, text):
 
 
 def gather(paths):
-    """One layout holding every cell, set in rows of at most ROW_WIDTH um; returns it with each cell's box."""
+    """One layout holding every cell, set in rows of at most ROW_WIDTH um, each in a slot wide enough for its
+    caption; returns it with each slot's box and caption."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("cells")
@@ -39,12 +42,14 @@ def gather(paths):
         cell = layout.create_cell(source.top_cell().name)
         cell.copy_tree(source.top_cell())
         size = cell.dbbox()
-        if x > 0 and x + size.width() > ROW_WIDTH:
+        text = f"{cell.name}, {size.width():.1f} x {size.height():.1f} um"
+        slot = max(size.width(), CHARACTER * len(text))
+        if x > 0 and x + slot > ROW_WIDTH:
             x, y, row_height = 0.0, y - row_height - GAP - 6, 0.0
-        shift = db.DTrans(x - size.left, y - size.top)
+        shift = db.DTrans(x + (slot - size.width()) / 2 - size.left, y - size.top)
         top.insert(db.DCellInstArray(cell.cell_index(), shift))
-        placed.append((cell.name, shift * size))
-        x += size.width() + GAP
+        placed.append((db.DBox(x, y - size.height(), x + slot, y), text))
+        x += slot + GAP
         row_height = max(row_height, size.height())
     return layout, placed
 
@@ -73,8 +78,8 @@ def main(arguments):
         layers.next()
     view.max_hier()
 
-    for name, box in placed:
-        caption(view, box, f"{name}, {box.width():.1f} x {box.height():.1f} um")
+    for box, text in placed:
+        caption(view, box, text)
     whole = layout.top_cell().dbbox()
     view.zoom_box(db.DBox(whole.left - 2, whole.bottom - 6, whole.right + 2, whole.top + 2))
     width = 640 if len(paths) == 1 else 900
