@@ -94,7 +94,7 @@ latches is inside them.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run`` in the .ci/run of commit @RUN@ on a clean clone. The corners
+Every figure below comes from ``signoff run`` in the .ci/run of commit 21dd153 on a clean clone. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The
 source column says where a figure comes from. "Extracted" means transistors with the netlist of every analog
 leaf extracted from its drawn layout (capacitance only), and the retiming and analog top on their schematics
@@ -114,9 +114,9 @@ with its own mismatch draw.
      - Source
    * - Conversion: largest settled-sample error from a fitted line, 128-sample coded sine, rotation active
      - at most 1 LSB
-     - @CONV_TT@ LSB
-     - @CONV_SLOW@ LSB
-     - @CONV_FAST@ LSB
+     - 0.045 LSB
+     - 0.040 LSB
+     - 0.058 LSB
      - extracted, mismatch off
    * - SFDR, -1 dBFS, 193 cycles in 4096 samples, worst of 20 dies
      - at least 55 dBc
@@ -162,7 +162,7 @@ with its own mismatch draw.
      - extracted
    * - Power of the analog blocks, 4 MS/s full-scale sine
      - at most 180 uW
-     - @POWER@ uW
+     - 88.1 uW
      -
      -
      - extracted
@@ -174,13 +174,13 @@ with its own mismatch draw.
      - routed block, OpenSTA
    * - Total power
      - at most 200 uW
-     - @TOTAL@ uW
+     - 96.0 uW
      -
      -
      - sum of the two above
    * - Model agreement: rms sample error against the transistors, 128 samples
      - at most 0.5 LSB
-     - @AGREE@ LSB
+     - 0.0140 LSB
      -
      -
      - model against extracted
@@ -404,7 +404,7 @@ Area, power and bias
    * - Routed logic
      - 180 cells, 2079 um2 of cells in a core of 3456 um2, die 96.4 x 96.4 um
    * - Analog power at tt, 4 MS/s full-scale sine
-     - @POWER@ uW (convert bench, vdda)
+     - 88.1 uW (convert bench, vdda)
    * - Logic power at typical, same activity
      - 7.94 uW (flow bench, OpenSTA)
    * - Bias loop gain (vbp, copy, sink, vbpc, reference cascode)
@@ -434,8 +434,9 @@ Known limits
 - No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, and
   no .noise estimate has been made.
 - The crossings of the process, supply, temperature and passives ranges beyond the three corners were run once
-  outside CI (doc/crossings.rst, ``make crossings`` at commit e3a2c6d): the driver, headroom, model, latch race
-  and full-scale benches met all 150 figures at 15 crossings, the model bench with one die without mismatch.
+  outside CI (doc/crossings.rst, ``make crossings`` at commit a7af5b4, every leaf extracted). The driver,
+  headroom, model, latch race and full-scale benches met all 150 figures at 15 crossings, the model bench with
+  one die without mismatch.
 - signoff/pending lists no open row.
 
 The plots are drawn by ``python3 -m sherot.curves`` (python/sherot/curves.py) from the records of the same CI

@@ -102,7 +102,7 @@ def main(arguments):
     bottom.set_ylabel("endpoint INL (LSB)")
     bottom.set_xlabel("code (rotation held)")
     bottom.legend(fontsize=8)
-    top.set_title("linearity bench, extracted core, mismatch off", fontsize=10)
+    top.set_title("linearity bench, every leaf extracted, mismatch off", fontsize=10)
     save(figure, doc / "transfer.png", stamp)
 
     # spectrum of the worst die
@@ -149,7 +149,7 @@ def main(arguments):
     axis.set_xlabel("time after the rising clock edge (ns)")
     axis.set_ylabel("error from the final value (LSB)")
     axis.legend(fontsize=8)
-    axis.set_title("settling bench at tt, extracted core", fontsize=10)
+    axis.set_title("settling bench at tt, every leaf extracted", fontsize=10)
     save(figure, doc / "settling_tt.png", stamp)
     return 0
 

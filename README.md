@@ -38,7 +38,7 @@ dies at each corner. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from `signoff run` in the .ci/run of commit @RUN@ on a clean clone, which ended in
+Every figure below comes from `signoff run` in the .ci/run of commit 21dd153 on a clean clone, which ended in
 SIGNOFF PASS for every configuration. Transistor figures are on the netlists extracted from the drawn layouts of
 every analog leaf (capacitance only), with the retiming and the analog top on their schematics and estimated
 loads for the wires between the leaves ("extracted" below). Model figures come from the real-number model,
@@ -49,15 +49,15 @@ doc/datasheet.rst, gives the same figures as a reference manual.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | @CONV_TT@ LSB | @CONV_SLOW@ LSB | @CONV_FAST@ LSB | extracted |
+| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.045 LSB | 0.040 LSB | 0.058 LSB | extracted |
 | spurs | model.sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.69 dBc | 62.70 dBc | 64.35 dBc | model |
 | full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 64.72 uA | 64.88 uA | 64.64 uA | extracted |
 | linearity | linearity.inl_lsb | at most 0.25 LSB | 0.063 LSB | 0.057 LSB | 0.075 LSB | extracted |
 | settling | settling.error_lsb | at most 0.5 LSB | 0.0022 LSB | 0.0052 LSB | 0.0018 LSB | extracted |
-| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | @POWER@ uW | | | extracted |
+| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 88.1 uW | | | extracted |
 | logic_power (stretch, no limit) | flow.power_uw | | 7.94 uW | | | routed logic, OpenSTA at typical |
-| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | @TOTAL@ uW | | | sum |
-| agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | @AGREE@ LSB | | | model against extracted |
+| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | 96.0 uW | | | sum |
+| agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | 0.0140 LSB | | | model against extracted |
 | logic_bench | logic.failures | 0 | 0 | | | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus |
 | logic_route | flow.drc_violations | 0 | 0 | | | routed logic |
@@ -115,15 +115,15 @@ runs with about 45 mV less drain voltage than a core finger's, and the 100 MOhm 
 The routed logic's earliest select line moves 0.59 ns after the falling edge at the clk pin (fast Liberty;
 1.35 ns at slow), and its hold slack at fast is the flow's hold margin of 0.1 ns less 7.5 ps.
 
-The corner crossings (doc/crossings.rst, `make crossings` at commit e3a2c6d, outside CI) met all 150 figures
-of the driver, headroom, model, latch race and full-scale benches at 15 crossings.
+The corner crossings (doc/crossings.rst, `make crossings` at commit a7af5b4, outside CI, every leaf extracted)
+met all 150 figures of the driver, headroom, model, latch race and full-scale benches at 15 crossings.
 
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
 The plot is made by `make convert` from the convert bench at tt. The one shown was drawn by the same plot
-code from the samples of the CI run of commit bdeacc9 (extracted core). The datasheet's curves
+code from the samples of the CI run of commit 21dd153 (every leaf extracted). The datasheet's curves
 (doc/transfer.png, doc/spectrum_tt.png, doc/sfdr_dies.png and doc/settling_tt.png) are drawn by
-`make curves` from the records of the CI run of commit a67d5a5.
+`make curves` from the records of the same run.
 
 ## Drawn blocks
 
@@ -155,34 +155,41 @@ The picture is drawn by `make pictures` (layout/plot.py), which also draws the c
 
 ## CPU time
 
-The whole .ci/run of commit a67d5a5 took 9 minutes 41 s of wall time on 8 cores and 2,904 CPU-seconds (48.4
+The whole .ci/run of commit 21dd153 took 18 minutes 1 s of wall time on 8 cores and 5,300 CPU-seconds (88
 minutes, user and system time of every process it started, from `/usr/bin/time -v`): the builds, the Python
-tests, both configurations with every bench, corner, sample and fault, and the flow. That is under the hour
-that a 2-core machine can spend, in about 25 minutes plus the longest single run. The .ci/run of commit
-24e49ed, which changed only documents, failure notes and the command benches' shared helpers, gave the same
-figures in 7 minutes 44 s of wall time and 2,225 CPU-seconds.
+tests, all six configurations with every bench, corner, sample and fault, and the flow. That is above the hour
+that the CI budget aims at. Part of it is the host: the linearity bench, which did not change between the two
+runs below, took 382 s of analysis time in this run and 206 s in the CI run of commit c216220 three hours
+earlier on the same machine, and 82 s at tt alone on an idle machine after it (hand run). On a 2-core machine the
+same work takes about 45 minutes plus the longest single run, inside CI's two hours.
 
-The table gives each bench's ngspice analysis time in that run, summed over its runs, with up to 8 processes
-sharing the cores, and the time of one run alone on an idle machine where a hand run of this session measured
-it (`signoff sim signoff/sherot.toml BENCH --corner tt`, extracted core).
+The table gives each bench's ngspice analysis time summed over its runs, with up to 8 processes sharing the
+cores. The CI run of commit c216220 stopped its convert run at tt and the agreement run after about 17 of their
+33 us (see the failure note "Convert run stopped after a driver's switching"), and ran convert with a charge
+tolerance of 1e-12, so those two rows are shorter there.
 
-| Bench | Runs in CI | Analysis time in CI, all runs (s) | One run alone (s) |
+| Bench | Runs in CI | Analysis time, CI run of 21dd153 (s) | Analysis time, CI run of c216220 (s) |
 |---|---|---|---|
-| convert | tt, slow, fast | 1,007 | 199 at tt (commit bdeacc9) |
-| agreement | tt: the convert deck and the model bench's blocks | 272 | |
-| linearity | tt, slow, fast | 256 | 74, 65 and 56 at tt, slow and fast |
-| model | 20 samples at each of tt, slow and fast | 343 (5.7 a sample) | 6.6 of analysis and 9.3 of process CPU a sample, with three model runs of under 0.4 s each |
-| fullscale | tt, slow, fast, and three more for the fault crossed_top_unit | 141 and 122 for the fault | 24 (commit bdeacc9) |
-| settling | tt, slow, fast | 172 | 36 (commit bdeacc9) |
-| headroom | tt, slow, fast | 177 | 42 (commit bdeacc9) |
-| driver | tt, slow, fast | 46 | 13 (commit bdeacc9) |
-| latch_race | slow | (its deck prints no analysis time) | 31 at slow (commit bdeacc9) |
-| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 11 | |
-| logic | once, Icarus | | about 1.5 of process CPU |
-| flow | once, OpenROAD-flow-scripts with 2 cores | | 95 to 100 of process CPU, 80 s of wall time |
-| core (sherot_core.toml) | tt, slow, fast, with DRC, LVS and the fault fault_layout_trunk | under 1 a run | |
+| convert | tt, slow, fast | 2,222 | 796 (tt stopped at 17 us) |
+| agreement | tt: the convert deck and the model bench's blocks | 580 | 156 (stopped at 17 us) |
+| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 545 | 356 |
+| model | 20 samples at each of tt, slow and fast | 511 (8.5 a sample) | 299 (5.0 a sample) |
+| linearity | tt, slow, fast | 382 | 206 |
+| headroom | tt, slow, fast | 266 | 182 |
+| fullscale | tt, slow, fast | 169 | 108 |
+| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 128 | 125 |
+| driver | tt, slow, fast | 80 | 53 |
+| slice (sherot_retiming.toml) | tt, slow, fast | 53 | 45 |
+| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 10 | 13 |
+| latch_race | slow | (its deck prints no analysis time) | |
+| logic | once, Icarus | about 1.5 of process CPU | |
+| flow | once, OpenROAD-flow-scripts with 2 cores | 95 to 100 of process CPU | |
 
-Summed over every bench, corner, sample and fault of the run, ngspice's analysis time was 2,547 s.
+Summed over every bench, corner, sample and fault of the run of 21dd153, ngspice's analysis time was 4,947 s.
+
+Each small configuration was also run alone with `/usr/bin/time` on this commit's leaves (process CPU of the
+whole `signoff run`, user and system, DRC, LVS and extraction included): sherot_bias 12.5 s, sherot_load 15.0 s,
+sherot_lsb 20.0 s, sherot_retiming 76.2 s and sherot_core 29.5 s.
 
 ## Running
 
