@@ -198,7 +198,9 @@ part is built, apart from the placing scripts of case 28, which come with the ch
        overshoot or a slower half-scale step.
      - low
      - The settling bench adds a step from 0 to 256 and back, and prints the time to stay within 0.5 LSB after every
-       edge and the largest overshoot past the final value, with a 1 ns time step. The datasheet states both.
+       edge and the largest overshoot past the final value, with a 1 ns time step. The datasheet states both. In
+       the CI run of commit 21dd153 the overshoot reads 0.60, 0.05 and 4.19 LSB at tt, slow and fast, so the
+       4.2 LSB that the review's run read at tt appears at fast in this bench.
      - settling and settling_half rows at every corner; settle_*_ns and overshoot_lsb printed
    * - 25
      - Every top unit's centroid is the array's centre, but the mean squared distance of a unit's fingers from it

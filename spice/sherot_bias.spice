@@ -15,7 +15,7 @@ xcopy_cascode ncopy vssa copy_mid vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p 
 xsink_diode ncopy ncopy vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, small current error
 xsink vbpc ncopy vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirrors 1 uA
 * The reference cascode drains sit at the source gates, so the reference pair shares one Vsg between
-* source and cascode. Its cascode takes a gate 47 mV above the core's, which splits that Vsg so both
+* source and cascode. Its cascode takes a gate about 50 mV above the core's, which splits that Vsg so both
 * stay saturated at ff 85 C.
 xcascode_diode vbpc_ref vbpc_ref vdda vdda sg13_lv_pmos w=1u l=3.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the reference split
 * The 90 um lift is folded into three segments. Each adds its own contact heads (140 ohm at w=0.5u), so the

@@ -26,10 +26,12 @@ sherot_load) is drawn, and every bench simulates the netlists extracted from the
 and the analog top are schematics that place the leaves, with estimated loads for the wires between them.
 
 The bias is a wide-swing cascode mirror of the 2 uA reference. Its reference pair is two replicas of a unit
-finger, and the reference cascode takes a gate 47 mV above the core's cascode gate (vbpc_ref), so that both
-devices of the pair stay saturated at every corner. The bias holds one local loop (vbp, copy, sink, vbpc,
-reference cascode) with a DC loop gain of -30.7 dB at tt, -28.5 dB at slow and -32.1 dB at fast (one
-loop-breaking .ac run at each corner, by hand, on the schematic), so it needs neither compensation nor start-up.
+finger, and the reference cascode takes a gate about 50 mV above the core's cascode gate (vbpc_ref, from a
+45.8 kOhm rppd in three segments), so that both devices of the pair stay saturated at every corner. The copy
+finger is drawn whole, with its cascode's gate on vssa. The bias holds one local loop (vbp, copy, sink, vbpc,
+reference cascode) with a DC loop gain of -30.6 dB at tt, -28.4 dB at slow and -32.0 dB at fast (one
+loop-breaking .ac run at each corner, by hand, on the bias's present schematic), so it needs neither
+compensation nor start-up.
 
 The real-number model, model/sherot_model.sv, turns the logic's selection into the differential output from
 each die's unit currents, both loads, an output resistance and one settling pole, all taken from block runs on
