@@ -162,8 +162,11 @@ minutes, user and system time of every process it started, from `/usr/bin/time -
 tests, all six configurations with every bench, corner, sample and fault, and the flow. That is above the hour
 that the CI budget aims at. Part of it is the host: the linearity bench, which did not change between the two
 runs below, took 382 s of analysis time in this run and 206 s in the CI run of commit c216220 three hours
-earlier on the same machine, and 82 s at tt alone on an idle machine after it (hand run). On a 2-core machine the
-same work takes about 45 minutes plus the longest single run, inside CI's two hours.
+earlier on the same machine, and 82 s at tt alone on an idle machine after it (hand run). The .ci/run of commit
+d28b642, which changed only documents and a comment, gave the same figures in 14 minutes 12 s of wall time and
+4,049 CPU-seconds (67 minutes, 3,626 s of ngspice analysis time, 1,553 s of it in convert and 447 s in
+agreement), still above the hour. Convert's charge tolerance of 1e-13 is most of the rise. On a 2-core machine
+the same work takes about 35 to 45 minutes plus the longest single run, inside CI's two hours.
 
 The table gives each bench's ngspice analysis time summed over its runs, with up to 8 processes sharing the
 cores. The CI run of commit c216220 stopped its convert run at tt and the agreement run after about 17 of their
