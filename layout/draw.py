@@ -10,7 +10,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # layers
 ACTIV = (1, 0)
 POLY = (5, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)

@@ -137,7 +137,8 @@ def main(arguments):
     if times[-1] < SETTLING_EDGES[-1][2]:
         print(f"error: the settling record ends at {times[-1]:.4g} s, before its last step settles", file=sys.stderr)
         return 1
-    lsb = float(np.interp(2240e-9, times, steps) - np.interp(2990e-9, times, steps)) / 511
+    (_, _, full_settled), (_, _, zero_settled) = SETTLING_EDGES[:2]
+    lsb = float(np.interp(full_settled, times, steps) - np.interp(zero_settled, times, steps)) / 511
     figure, axis = pyplot.subplots(figsize=(7, 3.8))
     for edge, label, settled in SETTLING_EDGES:
         final = float(np.interp(settled, times, steps))
