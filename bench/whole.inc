@@ -1,6 +1,7 @@
 * the whole converter as the benches load it: the code pins code0..code8 are the deck's own
 
 .include ../spice/sherot_retiming.spice
+.include ../spice/sherot_channel.spice
 .include ../spice/sherot_analog.spice
 .include logic.inc
 

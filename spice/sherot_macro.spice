@@ -1,0 +1,12 @@
+.subckt sherot_macro vdda vssa iref clk
++ sel_top0 sel_top1 sel_top2 sel_top3 sel_top4 sel_top5 sel_top6
++ sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
++ sel_lsb0 sel_lsb1 sel_lsb2 outp outn
+
+xanalog vdda vssa iref clk
++ sel_top0 sel_top1 sel_top2 sel_top3 sel_top4 sel_top5 sel_top6
++ sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
++ sel_lsb0 sel_lsb1 sel_lsb2 outp outn sherot_analog
+xload vssa outp outn sherot_load
+
+.ends sherot_macro
