@@ -17,10 +17,12 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
+METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 TOPMETAL1 = (126, 0)
 METAL1_LABEL = (8, 25)
 METAL2_LABEL = (10, 25)
 METAL3_LABEL = (30, 25)
+LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
 
 # NW.b1 of the SG13G2 layout rules, nm
 WELL_SPACE = 1800
@@ -55,6 +57,44 @@ class Drawing:
 
     def via(self, bottom, upper, x, y, columns=1, rows=1):
         self.place(self.pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
+
+    def stack(self, bottom, upper, x, y):
+        """Vias from one metal to another, with a landing pad of the minimum area on each metal between."""
+        self.via(bottom, upper, x, y)
+        between = METAL_STACK[METAL_STACK.index(bottom) + 1:METAL_STACK.index(upper)]
+        for name in between:
+            self.box(LAYERS[name], x - 200, y - 200, x + 200, y + 200)
+
+    def read(self, path):
+        """Reads a drawn cell from its GDS into this layout and returns the cell's index. Cells of the same name
+        from two files are kept apart, because the PCells' variants are named alike in every file."""
+        options = db.LoadLayoutOptions()
+        options.cell_conflict_resolution = db.LoadLayoutOptions.RenameCell
+        before = {cell.cell_index() for cell in self.layout.top_cells()}
+        self.layout.read(path, options)
+        new = [cell for cell in self.layout.top_cells() if cell.cell_index() not in before]
+        if len(new) != 1:
+            sys.exit(f"{self.name}: {path} holds {len(new)} top cells")
+        return new[0].cell_index()
+
+    def labels(self, index):
+        """The text labels of a cell's own shapes, by name, with their positions."""
+        cell = self.layout.cell(index)
+        found = {}
+        for layer in self.layout.layer_indexes():
+            for shape in cell.shapes(layer).each(db.Shapes.STexts):
+                found[shape.text_string] = (shape.text_pos.x, shape.text_pos.y)
+        return found
+
+    def boxes(self, index, layer, x=None, y=None):
+        """The boxes of a cell's own shapes on one layer that reach the line x or y."""
+        cell = self.layout.cell(index)
+        found = []
+        for shape in cell.shapes(self.layout.layer(*layer)).each(db.Shapes.SBoxes):
+            box = shape.box
+            if (x is None or box.left <= x <= box.right) and (y is None or box.bottom <= y <= box.top):
+                found.append(box)
+        return found
 
     def label(self, text, x, y, layer=METAL2_LABEL):
         self.top.shapes(self.layout.layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
