@@ -2,22 +2,35 @@ import sys
 
 from draw import METAL1, METAL1_LABEL, METAL2, METAL3, NWELL, POLY, PSD, Drawing
 
-# fingers of each cell, left to right
-CELLS = [8, 4, 2]
+# The low cells stand beside the core on its row pitch, and their switch pairs carry on the core's switch row at
+# its pitch, with three driver slices under them. Each cell's fingers are listed finger 0 first, as (column, row).
+CELLS = [
+    [(0, row) for row in range(1, 8)] + [(1, 7)],
+    [(1, row) for row in range(3, 7)],
+    [(1, 1), (1, 2)],
+]
 
 # grid, nm
+ROW_PITCH = 5400
+ROWS = 9
+COLUMNS = [0, 6720]
 CASCODE_OFFSET = 4600
 FINGER_WIDTH = CASCODE_OFFSET + 1680
-TAP_OFFSET = FINGER_WIDTH + 520
-FINGER_PITCH = FINGER_WIDTH + 1040
-SWITCH_Y = -3900
-SHIELD = -1000
-BUS_OUTP = -1800
-BUS_OUTN = -2500
-BOTTOM = -5900
+TAPS = [-520, COLUMNS[-1] + FINGER_WIDTH + 520]
+LEFT = TAPS[0] - 460
+SWITCH_PITCH = 4700
+SWITCH_LEFT = 2115
+SWITCH_TOP = -3000
+BUS_OUTP = -2300
+BUS_OUTN = -1600
+BOTTOM = -10000
 
-# metal2 track heights across the row
-TRACK = {"vdda": 200, "source_link": 1400, "cascode_link": (2400, 3400), "vbp": 4400, "vbpc": -400}
+# metal2 heights within a row, and the x of the metal3 lines that join the rows
+TRACK = {"vdda": 200, "vbp": 4400, "vbpc": -400}
+SOURCE_LINK = 1400
+DRAIN_JOG = 2000
+CASCODE_LINK = 2600
+SPINES = {"vdda": TAPS, "vbp": [COLUMNS[0] + 2090], "vbpc": [COLUMNS[0] + CASCODE_OFFSET + 840]}
 
 drawing = Drawing("sherot_lsb")
 pcell, place, box, via, label = drawing.pcell, drawing.place, drawing.box, drawing.via, drawing.label
@@ -25,119 +38,153 @@ pcell, place, box, via, label = drawing.pcell, drawing.place, drawing.box, drawi
 tracks = {}
 
 
-def track_via(net, x, y):
-    via("Metal1", "Metal2", x, y)
-    tracks.setdefault(net, []).append(x)
+def track_via(net, row, x):
+    via("Metal1", "Metal2", x, row * ROW_PITCH + TRACK[net])
+    tracks.setdefault((row, net), []).append(x)
 
 
-def link(x1, x2, y):
-    via("Metal1", "Metal2", x1, y)
-    via("Metal1", "Metal2", x2, y)
-    box(METAL2, x1 - 145, y - 110, x2 + 145, y + 110)
-
-
-def finger(x, dummy=False):
+def strips(x):
     cascode = x + CASCODE_OFFSET
-    place(pcell("pmos", w="4u", l="3.5u", ng="1"), x, 0)
-    place(pcell("pmos", w="4u", l="1u", ng="1"), cascode, 0)
-    box(PSD, x - 180, -300, x + FINGER_WIDTH + 180, 4300)
-    box(POLY, x + 340, 4000, x + 3840, 4400)
-    via("GatPoly", "Metal1", x + 2090, 4400, columns=4)
-    box(POLY, cascode + 340, -400, cascode + 1340, 0)
-    via("GatPoly", "Metal1", cascode + 840, -400, columns=2)
+    return x + 150, x + 4030, cascode + 150, cascode + 1530
+
+
+def finger(column, row, dummy=False):
+    x, y = COLUMNS[column], row * ROW_PITCH
+    cascode = x + CASCODE_OFFSET
+    place(pcell("pmos", w="4u", l="3.5u", ng="1"), x, y)
+    place(pcell("pmos", w="4u", l="1u", ng="1"), cascode, y)
+    box(POLY, x + 340, y + 4000, x + 3840, y + 4400)
+    via("GatPoly", "Metal1", x + 2090, y + 4400, columns=4)
+    box(POLY, cascode + 340, y - 400, cascode + 1340, y)
+    via("GatPoly", "Metal1", cascode + 840, y - 400, columns=2)
     if dummy:
         # every terminal on vdda, so lvs drops it on both sides
-        box(METAL1, x + 70, 4000, x + 230, 4480)
-        box(METAL1, x + 70, 4320, x + 2730, 4480)
-        box(METAL1, cascode + 70, -480, cascode + 230, 0)
-        box(METAL1, cascode + 1450, -480, cascode + 1610, 0)
-        box(METAL1, cascode + 70, -480, cascode + 1610, -320)
+        box(METAL1, x + 70, y + 4000, x + 230, y + 4480)
+        box(METAL1, x + 70, y + 4320, x + 2730, y + 4480)
+        box(METAL1, cascode + 70, y - 480, cascode + 230, y)
+        box(METAL1, cascode + 1450, y - 480, cascode + 1610, y)
+        box(METAL1, cascode + 70, y - 480, cascode + 1610, y - 320)
         for strip in (x + 150, x + 4030, cascode + 1530):
-            track_via("vdda", strip, TRACK["vdda"])
+            track_via("vdda", row, strip)
         return
-    track_via("vbp", x + 2090, TRACK["vbp"])
-    track_via("vbpc", cascode + 840, TRACK["vbpc"])
+    track_via("vbp", row, x + 2090)
+    track_via("vbpc", row, cascode + 840)
 
 
-def tap(x):
-    via("Activ", "Metal1", x, 1400, rows=8)
-    track_via("vdda", x, TRACK["vdda"])
-    box(METAL1, x - 130, SHIELD, x + 130, 600)
-    via("Metal1", "Metal2", x, SHIELD)
+def tap(x, row):
+    via("Activ", "Metal1", x, row * ROW_PITCH + 1400, rows=8)
+    track_via("vdda", row, x)
 
 
-# finger row: a dummy, the three cells, a dummy, with a tap in every gap
-columns = [index * FINGER_PITCH for index in range(sum(CELLS) + 2)]
-tap(columns[0] - 520)
-for x in columns:
-    tap(x + TAP_OFFSET)
-finger(columns[0], dummy=True)
-finger(columns[-1], dummy=True)
-row_right = columns[-1] + TAP_OFFSET
-box(NWELL, -980, -700, row_right + 460, 4700)
+def metal2_link(x1, x2, y):
+    via("Metal1", "Metal2", x1, y)
+    via("Metal1", "Metal2", x2, y)
+    box(METAL2, min(x1, x2) - 145, y - 110, max(x1, x2) + 145, y + 110)
 
-# Finger k of a cell holds source k and cascode N-1-k, so the mid node (last source to first
-# cascode) is a short strap inside the last finger and the cell's drain sits in its first finger.
-first = 1
-switch_places = []
-for index, count in enumerate(CELLS):
-    xs = columns[first:first + count]
-    for k, x in enumerate(xs):
-        finger(x)
-        cascode = x + CASCODE_OFFSET
+
+# finger rows, dummies all round the cells
+active = set().union(*CELLS)
+for row in range(ROWS):
+    y = row * ROW_PITCH
+    for column in range(len(COLUMNS)):
+        if (column, row) not in active:
+            finger(column, row, dummy=True)
+    for x in TAPS:
+        tap(x, row)
+    box(PSD, COLUMNS[0] - 180, y - 300, COLUMNS[-1] + FINGER_WIDTH + 180, y + 4300)
+box(NWELL, LEFT, -700, TAPS[-1] + 460, (ROWS - 1) * ROW_PITCH + 4700)
+
+# A pmos is symmetric, so the strip that serves as source alternates up a column. Then finger k's drain strip
+# lies under finger k+1's source strip, and each link is a straight Metal1 line between the rows.
+outputs = []
+for index, places in enumerate(CELLS):
+    count = len(places)
+    for k, (column, row) in enumerate(places):
+        finger(column, row)
+        x, y = COLUMNS[column], row * ROW_PITCH
+        a, b, c, d = strips(x)
+        turned = (count - 1 - k) % 2 == 1
+        source_drain, source_source = (a, b) if turned else (b, a)
+        cascode_source, cascode_drain = (d, c) if turned else (c, d)
         if k == 0:
-            track_via("vdda", x + 150, TRACK["vdda"])
+            track_via("vdda", row, source_source)
+            outputs.append((cascode_drain, y + DRAIN_JOG))
+        if k == count - 1:
+            box(METAL1, b - 80, y + DRAIN_JOG - 100, c + 80, y + DRAIN_JOG + 100)
+            label(f"cell{index}_mid", (b + c) // 2, y + DRAIN_JOG, METAL1_LABEL)
+            continue
+        next_column, next_row = places[k + 1]
+        if next_column == column and next_row == row + 1:
+            for strip in (source_drain, cascode_source):
+                box(METAL1, strip - 80, y + 2000, strip + 80, y + ROW_PITCH + 2000)
+        elif next_row == row:
+            shift = COLUMNS[next_column] - x
+            metal2_link(source_drain, source_drain + shift, y + SOURCE_LINK)
+            metal2_link(cascode_source, cascode_source + shift, y + CASCODE_LINK)
         else:
-            link(xs[k - 1] + 4030, x + 150, TRACK["source_link"])
-            link(xs[k - 1] + CASCODE_OFFSET + 150, cascode + 1530, TRACK["cascode_link"][(k - 1) % 2])
-    last = xs[-1]
-    box(METAL1, last + 3950, 1900, last + CASCODE_OFFSET + 230, 2100)
-    label(f"cell{index}_mid", last + 4390, 2000, METAL1_LABEL)
-    drain = xs[0] + CASCODE_OFFSET + 1530
-    via("Metal1", "Metal2", drain, TRACK["cascode_link"][1])
-    via("Metal2", "Metal3", drain, TRACK["cascode_link"][1])
-    box(METAL2, drain - 145, TRACK["cascode_link"][1] - 260, drain + 145, TRACK["cascode_link"][1] + 260)
-    switch_places.append(drain)
-    first += count
+            sys.exit(f"sherot_lsb: no link from {places[k]} to {places[k + 1]}")
 
-# switch pairs, each in its own well tied to its cell's source node
-for index, drain in enumerate(switch_places):
-    sx = drain - 1180
-    sy = SWITCH_Y
-    place(pcell("pmos", w="0.6u", l="0.13u", ng="2"), sx, sy)
-    for gate_x, port in ((405, f"gp{index}"), (915, f"gn{index}")):
-        box(POLY, sx + gate_x - 65, sy - 400, sx + gate_x + 65, sy)
-        via("GatPoly", "Metal2", sx + gate_x, sy - 400)
-        box(METAL1, sx + gate_x - 145, sy - 560, sx + gate_x + 145, sy - 240)
-        box(METAL2, sx + gate_x - 145, BOTTOM, sx + gate_x + 145, sy - 400)
-        label(port, sx + gate_x, BOTTOM + 200)
-    for strip_x, bus in ((150, BUS_OUTP), (1170, BUS_OUTN)):
-        box(METAL1, sx + strip_x - 80, sy + 300, sx + strip_x + 80, bus + 105)
+# switch pairs, each in its own well tied to its cell's output
+device_y = SWITCH_TOP - 300
+middle = device_y + 150
+gate_y = device_y - 400
+for index, (drain, jog_y) in enumerate(outputs):
+    sx = SWITCH_LEFT + index * SWITCH_PITCH
+    place(pcell("pmos", w="0.6u", l="0.13u", ng="2"), sx + 85, device_y)
+    for gate_x in (490, 1000):
+        box(POLY, sx + gate_x - 65, gate_y, sx + gate_x + 65, device_y)
+        via("GatPoly", "Metal2", sx + gate_x, gate_y)
+        box(METAL1, sx + gate_x - 145, gate_y - 160, sx + gate_x + 145, gate_y + 160)
+
+    # gate lines down to the driver's columns
+    box(METAL2, sx + 345, BOTTOM, sx + 635, gate_y)
+    box(METAL2, sx + 855, gate_y - 100, sx + 1315, gate_y + 100)
+    box(METAL2, sx + 1025, BOTTOM, sx + 1315, gate_y)
+    label(f"gp{index}", sx + 490, BOTTOM + 200)
+    label(f"gn{index}", sx + 1170, BOTTOM + 200)
+
+    for strip_x, bus in ((235, BUS_OUTP), (1255, BUS_OUTN)):
+        box(METAL1, sx + strip_x - 80, SWITCH_TOP, sx + strip_x + 80, bus + 105)
         via("Metal1", "Metal2", sx + strip_x, bus)
-    middle = sy + 150
-    via("Activ", "Metal1", sx + 1700, middle, rows=2)
-    via("Metal1", "Metal2", sx + 660, middle)
-    box(METAL1, sx + 515, middle - 105, sx + 805, sy + 400)
-    via("Metal1", "Metal2", sx + 1700, middle)
-    box(METAL2, sx + 515, middle - 150, sx + 1845, middle + 150)
-    via("Metal2", "Metal3", drain, middle)
-    box(METAL3, drain - 150, middle - 100, drain + 150, TRACK["cascode_link"][1] + 100)
-    label(f"source_lsb{index}", sx + 1180, middle)
-    box(NWELL, sx - 310, sy - 500, sx + 2160, sy + 800)
-# The output buses swing by half a volt along the whole row, so a vdda shield keeps them off the vbpc track.
-box(METAL2, columns[0] - 665, SHIELD - 150, row_right + 145, SHIELD + 150)
 
+    # shared source, its well tap and the cell's output line
+    source = sx + 745
+    well_tap = sx + 1785
+    via("Activ", "Metal1", well_tap, device_y, rows=2)
+    via("Metal1", "Metal2", well_tap, middle)
+    via("Metal1", "Metal2", source, middle)
+    box(METAL1, source - 145, middle - 105, source + 145, SWITCH_TOP + 100)
+    box(METAL2, source - 145, middle - 150, well_tap + 145, middle + 150)
+    label(f"source_lsb{index}", (source + well_tap) // 2, middle)
+    via("Metal2", "Metal3", source, middle)
+    via("Metal1", "Metal2", drain, jog_y)
+    via("Metal2", "Metal3", source, jog_y)
+    box(METAL2, min(drain, source) - 145, jog_y - 150, max(drain, source) + 145, jog_y + 150)
+    box(METAL3, source - 150, middle - 100, source + 150, jog_y + 100)
+    box(NWELL, sx - 310, device_y - 650, sx + 2500, device_y + 610)
+
+bus_right = SWITCH_LEFT + (len(CELLS) - 1) * SWITCH_PITCH + 1255 + 200
 for y, port in ((BUS_OUTP, "outp"), (BUS_OUTN, "outn")):
-    box(METAL2, switch_places[0] - 1180, y - 200, switch_places[-1] + 200, y + 200)
-    label(port, switch_places[0] - 980, y)
+    box(METAL2, LEFT, y - 200, bus_right, y + 200)
+    label(port, LEFT + 200, y)
 
-# substrate tie
-place(pcell("ptap1"), switch_places[0] + 3000, SWITCH_Y - 1000)
+# substrate tie, strapped to vssa by the channel
+place(pcell("ptap1"), 5000, -6500)
 
-# metal2 tracks along the row
-for net, xs in tracks.items():
-    y = TRACK[net]
-    box(METAL2, min(xs) - 145, y - 110, max(xs) + 145, y + 110)
-    label(net, min(xs), y)
+# metal2 tracks along the rows, open at the left edge for the channel
+spines = {(net, x): [] for net, xs in SPINES.items() for x in xs}
+for (row, net), xs in sorted(tracks.items()):
+    y = row * ROW_PITCH + TRACK[net]
+    for spine_net, x in spines:
+        if spine_net == net:
+            via("Metal2", "Metal3", x, y)
+            spines[(net, x)].append(y)
+            xs.append(x)
+    box(METAL2, LEFT, y - 110, max(xs) + 145, y + 110)
+for (net, x), ys in spines.items():
+    box(METAL3, x - 150, min(ys) - 100, x + 150, max(ys) + 100)
+label("vdda", TAPS[0], TRACK["vdda"])
+label("vbp", SPINES["vbp"][0], ROW_PITCH + TRACK["vbp"])
+label("vbpc", SPINES["vbpc"][0], ROW_PITCH + TRACK["vbpc"])
 
 drawing.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/sherot_lsb.gds")
