@@ -40,12 +40,12 @@ build/lef/sherot_macro.lef: build/gds/sherot_macro.gds layout/lef.tcl
 		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/lef/sherot_macro.log
 	test -s $@
 
-# The macro's LVS netlist is its schematic less the estimated wire loads (cw_*), which the layout draws and
-# which LVS would take for devices.
+# The macro's LVS netlist is its schematic less the estimated wire loads (cw_* and the xwires instance of
+# spice/sherot_analog_wires.spice), which the layout draws and which LVS would take for devices.
 MACRO_SPICE := sherot_macro sherot_analog sherot_channel sherot_retiming $(LEAVES)
 build/lvs/sherot_macro.spice: $(MACRO_SPICE:%=spice/%.spice)
 	mkdir -p build/lvs
-	grep -hv '^cw_' $^ > $@
+	grep -hv '^cw_\|^xwires ' $^ > $@
 
 # the PCell library writes and deletes files in TMPDIR, so each run gets its own
 build/gds/%.gds: layout/%.py layout/draw.py

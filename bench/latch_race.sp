@@ -16,16 +16,16 @@ vdda vdda 0 {vdd}
 vclk clock_source 0 pwl(0 {vdd} 1.4n {vdd} 1.6n 0 4.4n 0 4.6n {vdd} 7.4n {vdd} 7.6n 0 10.4n 0 10.6n {vdd})
 rclk clock_source clk 50
 xclkbuf vdda 0 clk ck ckb sherot_clkbuf
-cw_ck ck 0 30f
-cw_ckb ckb 0 30f
+cw_ck ck 0 0.65f
+cw_ckb ckb 0 0.65f
 
 * data edge starts delay after each falling edge's mid-swing, rising after the first and falling after the second
 vdata data_source 0 pwl(0 0 {1.5n + delay} 0 {1.7n + delay} {vdata} {7.5n + delay} {vdata} {7.7n + delay} 0)
 rdata data_source d 2k
 xlatch vdda 0 ck ckb d q qb sherot_latch
 xdriver vdda 0 q qb gp gn sherot_driver
-cw_gp gp 0 10f
-cw_gn gn 0 10f
+cw_gp gp 0 0.7f
+cw_gn gn 0 0.7f
 
 * the other 16 latches as clock load
 xload_latch1 vdda 0 ck ckb 0 q1 qb1 sherot_latch

@@ -4,6 +4,7 @@ sherot linearity: every code at rotation zero, switch gates driven from the benc
 .include ../spice/sherot_core.spice
 .include ../spice/sherot_lsb.spice
 .include ../spice/sherot_load.spice
+.include ../spice/sherot_analog_wires.spice
 
 * supply
 vdda vdda 0 {vdd}
@@ -63,9 +64,8 @@ xcore vdda vbp vbpc outp outn
 + gn_mid0 gn_mid1 gn_mid2 gn_mid3 gn_mid4 gn_mid5 gn_mid6 sherot_core
 xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
 
-* wire loads, low cells to the core's outputs, 100 um
-cw_outp outp vdda 10f
-cw_outn outn vdda 10f
+* wiring between the leaves
+xwires vdda 0 vbp vbpc outp outn sherot_analog_wires
 
 * load and next stage
 xload 0 outp outn sherot_load

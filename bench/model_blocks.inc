@@ -1,6 +1,8 @@
 * one die's current cells with their loads, for the model bench; the switch gates are written into the run
 * folder by python3 -m sherot.model_bench
 
+.include ../spice/sherot_analog_wires.spice
+
 * supply
 vdda vdda 0 {vdd}
 
@@ -18,9 +20,8 @@ xcore vdda vbp vbpc outp outn
 + gn_mid0 gn_mid1 gn_mid2 gn_mid3 gn_mid4 gn_mid5 gn_mid6 sherot_core
 xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
 
-* wire loads, low cells to the core's outputs, 100 um
-cw_outp outp vdda 10f
-cw_outn outn vdda 10f
+* wiring between the leaves
+xwires vdda 0 vbp vbpc outp outn sherot_analog_wires
 
 * loads, each read through a source in series
 vsense_p outp outp_load 0

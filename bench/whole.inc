@@ -3,6 +3,7 @@
 .include ../spice/sherot_retiming.spice
 .include ../spice/sherot_channel.spice
 .include ../spice/sherot_analog.spice
+.include ../spice/sherot_analog_wires.spice
 .include logic.inc
 
 * supplies

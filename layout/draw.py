@@ -38,6 +38,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.pcells = {}
+        self.placed = set()
 
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -49,6 +50,11 @@ class Drawing:
         return self.pcells[key]
 
     def place(self, index, x, y, rotation=0, mirror=False):
+        # a second instance on top of the first adds nothing, and Magic warns of it when it reads the GDS
+        key = (index, rotation, mirror, x, y)
+        if key in self.placed:
+            return
+        self.placed.add(key)
         self.top.insert(db.CellInstArray(index, db.Trans(rotation // 90, mirror, x, y)))
 
     def box(self, layer, x1, y1, x2, y2):

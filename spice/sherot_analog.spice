@@ -9,4 +9,7 @@ xchannel vdda vssa clk vbp vbpc
 + sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
 + sel_lsb0 sel_lsb1 sel_lsb2 outp outn sherot_channel
 
+* wiring between the leaves
+xwires vdda vssa vbp vbpc outp outn sherot_analog_wires
+
 .ends sherot_analog

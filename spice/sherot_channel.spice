@@ -22,8 +22,4 @@ xcore vdda vbp vbpc outp outn
 + gn_mid0 gn_mid1 gn_mid2 gn_mid3 gn_mid4 gn_mid5 gn_mid6 sherot_core
 xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
 
-* wire loads, low cells to the core's outputs, 100 um
-cw_outp outp vdda 10f
-cw_outn outn vdda 10f
-
 .ends sherot_channel

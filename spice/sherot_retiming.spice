@@ -10,8 +10,8 @@
 
 * clock
 xclkbuf vdda vssa clk ck ckb sherot_clkbuf
-cw_ck ck vssa 30f $ trunk to 17 latches, 300 um
-cw_ckb ckb vssa 30f $ trunk to 17 latches, 300 um
+cw_ck ck vssa 0.65f $ buffer to the latches' track, macro extraction
+cw_ckb ckb vssa 0.65f $ buffer to the latches' track, macro extraction
 
 * top retiming
 xlatch_top0 vdda vssa ck ckb sel_top0 q_top0 qb_top0 sherot_latch
@@ -53,39 +53,40 @@ xdriver_lsb0 vdda vssa q_lsb0 qb_lsb0 gp_lsb0 gn_lsb0 sherot_driver
 xdriver_lsb1 vdda vssa q_lsb1 qb_lsb1 gp_lsb1 gn_lsb1 sherot_driver
 xdriver_lsb2 vdda vssa q_lsb2 qb_lsb2 gp_lsb2 gn_lsb2 sherot_driver
 
-* wire loads, driver row to switch row, 100 um
-cw_gp_top0 gp_top0 vssa 10f
-cw_gn_top0 gn_top0 vssa 10f
-cw_gp_top1 gp_top1 vssa 10f
-cw_gn_top1 gn_top1 vssa 10f
-cw_gp_top2 gp_top2 vssa 10f
-cw_gn_top2 gn_top2 vssa 10f
-cw_gp_top3 gp_top3 vssa 10f
-cw_gn_top3 gn_top3 vssa 10f
-cw_gp_top4 gp_top4 vssa 10f
-cw_gn_top4 gn_top4 vssa 10f
-cw_gp_top5 gp_top5 vssa 10f
-cw_gn_top5 gn_top5 vssa 10f
-cw_gp_top6 gp_top6 vssa 10f
-cw_gn_top6 gn_top6 vssa 10f
-cw_gp_mid0 gp_mid0 vssa 10f
-cw_gn_mid0 gn_mid0 vssa 10f
-cw_gp_mid1 gp_mid1 vssa 10f
-cw_gn_mid1 gn_mid1 vssa 10f
-cw_gp_mid2 gp_mid2 vssa 10f
-cw_gn_mid2 gn_mid2 vssa 10f
-cw_gp_mid3 gp_mid3 vssa 10f
-cw_gn_mid3 gn_mid3 vssa 10f
-cw_gp_mid4 gp_mid4 vssa 10f
-cw_gn_mid4 gn_mid4 vssa 10f
-cw_gp_mid5 gp_mid5 vssa 10f
-cw_gn_mid5 gn_mid5 vssa 10f
-cw_gp_mid6 gp_mid6 vssa 10f
-cw_gn_mid6 gn_mid6 vssa 10f
-cw_gp_lsb0 gp_lsb0 vssa 10f
-cw_gn_lsb0 gn_lsb0 vssa 10f
-cw_gp_lsb1 gp_lsb1 vssa 10f
-cw_gn_lsb1 gn_lsb1 vssa 10f
-cw_gp_lsb2 gp_lsb2 vssa 10f
-cw_gn_lsb2 gn_lsb2 vssa 10f
+* The slices abut the switch row, so the gate lines add only 0.3 to 0.8 fF beyond the drivers' and the
+* switches' own extraction (the macro's extraction at tt, no coupling over 1 fF).
+cw_gp_top0 gp_top0 vssa 0.7f
+cw_gn_top0 gn_top0 vssa 0.7f
+cw_gp_top1 gp_top1 vssa 0.7f
+cw_gn_top1 gn_top1 vssa 0.7f
+cw_gp_top2 gp_top2 vssa 0.7f
+cw_gn_top2 gn_top2 vssa 0.7f
+cw_gp_top3 gp_top3 vssa 0.7f
+cw_gn_top3 gn_top3 vssa 0.7f
+cw_gp_top4 gp_top4 vssa 0.7f
+cw_gn_top4 gn_top4 vssa 0.7f
+cw_gp_top5 gp_top5 vssa 0.7f
+cw_gn_top5 gn_top5 vssa 0.7f
+cw_gp_top6 gp_top6 vssa 0.7f
+cw_gn_top6 gn_top6 vssa 0.7f
+cw_gp_mid0 gp_mid0 vssa 0.7f
+cw_gn_mid0 gn_mid0 vssa 0.7f
+cw_gp_mid1 gp_mid1 vssa 0.7f
+cw_gn_mid1 gn_mid1 vssa 0.7f
+cw_gp_mid2 gp_mid2 vssa 0.7f
+cw_gn_mid2 gn_mid2 vssa 0.7f
+cw_gp_mid3 gp_mid3 vssa 0.7f
+cw_gn_mid3 gn_mid3 vssa 0.7f
+cw_gp_mid4 gp_mid4 vssa 0.7f
+cw_gn_mid4 gn_mid4 vssa 0.7f
+cw_gp_mid5 gp_mid5 vssa 0.7f
+cw_gn_mid5 gn_mid5 vssa 0.7f
+cw_gp_mid6 gp_mid6 vssa 0.7f
+cw_gn_mid6 gn_mid6 vssa 0.7f
+cw_gp_lsb0 gp_lsb0 vssa 0.7f
+cw_gn_lsb0 gn_lsb0 vssa 0.7f
+cw_gp_lsb1 gp_lsb1 vssa 0.7f
+cw_gn_lsb1 gn_lsb1 vssa 0.7f
+cw_gp_lsb2 gp_lsb2 vssa 0.7f
+cw_gn_lsb2 gn_lsb2 vssa 0.7f
 .ends sherot_retiming
