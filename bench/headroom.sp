@@ -1,4 +1,4 @@
-sherot headroom: saturation margin of every unit finger, every low cell's stack and the reference pair at code 511 and over the full-scale steps
+sherot headroom: saturation margin of every unit finger, every low cell's stack and the reference pair over the full-scale steps, and of the output path at codes 0 and 511
 .param vdd=1.2 vddd=1.2
 .include ../spice/sherot_retiming.spice
 
@@ -68,6 +68,26 @@ xreplica_source replica_mid vbp vdda vdda sg13_lv_pmos w=4u l=3.5u as=1.36p ad=1
 xreplica_cascode replica_drain vbpc replica_mid vdda sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 breplica replica_drain 0 v=v(xcore.source_top0)
 
+* The core's and low cells' switches are extracted as well. Each replica switch is on, with its well on its
+* source, and takes the source node of its unit and one output, so it carries the unit's current at its bias.
+breplica_outp switch_outp 0 v=v(outp)
+breplica_outn switch_outn 0 v=v(outn)
+breplica_top switch_source_top 0 v=v(xcore.source_top0)
+breplica_mid switch_source_mid 0 v=v(xcore.source_mid0)
+breplica_lsb0 switch_source_lsb0 0 v=v(xlsb.source_lsb0)
+breplica_lsb1 switch_source_lsb1 0 v=v(xlsb.source_lsb1)
+breplica_lsb2 switch_source_lsb2 0 v=v(xlsb.source_lsb2)
+xreplica_top_p switch_outp 0 switch_source_top switch_source_top sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xreplica_top_n switch_outn 0 switch_source_top switch_source_top sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xreplica_mid_p switch_outp 0 switch_source_mid switch_source_mid sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplica_mid_n switch_outn 0 switch_source_mid switch_source_mid sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreplica_lsb0_p switch_outp 0 switch_source_lsb0 switch_source_lsb0 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xreplica_lsb0_n switch_outn 0 switch_source_lsb0 switch_source_lsb0 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xreplica_lsb1_p switch_outp 0 switch_source_lsb1 switch_source_lsb1 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xreplica_lsb1_n switch_outn 0 switch_source_lsb1 switch_source_lsb1 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xreplica_lsb2_p switch_outp 0 switch_source_lsb2 switch_source_lsb2 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xreplica_lsb2_n switch_outn 0 switch_source_lsb2 switch_source_lsb2 sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 .control
 save v(vdda) v(iref) v(xbias.ref_mid0) v(xbias.ref_mid1) v(outp) v(outn) v(xcore.xtop0_0.mid) v(xcore.xtop0_1.mid) v(xcore.xtop0_2.mid) v(xcore.xtop0_3.mid) v(xcore.xtop0_4.mid)
 + v(xcore.xtop0_5.mid) v(xcore.xtop0_6.mid) v(xcore.xtop0_7.mid) v(xcore.xtop1_0.mid) v(xcore.xtop1_1.mid)
@@ -87,6 +107,10 @@ save v(vdda) v(iref) v(xbias.ref_mid0) v(xbias.ref_mid1) v(outp) v(outn) v(xcore
 + v(xcore.source_mid5) v(xcore.source_mid6)
 save v(xlsb.cell0_mid) v(xlsb.cell1_mid) v(xlsb.cell2_mid) v(xlsb.source_lsb0) v(xlsb.source_lsb1) v(xlsb.source_lsb2)
 save @n.xreplica_source.nsg13_lv_pmos[vdss] @n.xreplica_cascode.nsg13_lv_pmos[vdss]
+save @n.xreplica_top_p.nsg13_lv_pmos[vdss] @n.xreplica_top_n.nsg13_lv_pmos[vdss] @n.xreplica_mid_p.nsg13_lv_pmos[vdss]
++ @n.xreplica_mid_n.nsg13_lv_pmos[vdss] @n.xreplica_lsb0_p.nsg13_lv_pmos[vdss] @n.xreplica_lsb0_n.nsg13_lv_pmos[vdss]
++ @n.xreplica_lsb1_p.nsg13_lv_pmos[vdss] @n.xreplica_lsb1_n.nsg13_lv_pmos[vdss] @n.xreplica_lsb2_p.nsg13_lv_pmos[vdss]
++ @n.xreplica_lsb2_n.nsg13_lv_pmos[vdss]
 tran 0.5n 1250n
 
 * saturation voltages of the replica finger
@@ -179,6 +203,114 @@ let reference_mv = 1e3*reference_least
 let lsb_mv = 1e3*lsb_least
 let headroom_mv = 1e3*lower(lower(finger_least, reference_least), lsb_least)
 print finger_mv reference_mv lsb_mv headroom_mv
+
+* Code 511 puts every unit on outp and code 0 every unit on outn, so each output is read at its full-scale
+* level on the switch that conducts into it. Each code is read once settled: 0 from 400 to 500 ns and from
+* 1100 ns on, 511 from 600 to 1000 ns. The switches are printed and left out of headroom_mv.
+
+* output path of top unit 0
+let top_finger = v(vdda) - v(xcore.xtop0_0.mid) - source_sat
+let top_finger = lower(top_finger, v(vdda) - v(xcore.xtop0_1.mid) - source_sat)
+let top_finger = lower(top_finger, v(vdda) - v(xcore.xtop0_2.mid) - source_sat)
+let top_finger = lower(top_finger, v(vdda) - v(xcore.xtop0_3.mid) - source_sat)
+let top_finger = lower(top_finger, v(vdda) - v(xcore.xtop0_4.mid) - source_sat)
+let top_finger = lower(top_finger, v(vdda) - v(xcore.xtop0_5.mid) - source_sat)
+let top_finger = lower(top_finger, v(vdda) - v(xcore.xtop0_6.mid) - source_sat)
+let top_finger = lower(top_finger, v(vdda) - v(xcore.xtop0_7.mid) - source_sat)
+let top_cascode = v(xcore.xtop0_0.mid) - v(xcore.source_top0) - cascode_sat
+let top_cascode = lower(top_cascode, v(xcore.xtop0_1.mid) - v(xcore.source_top0) - cascode_sat)
+let top_cascode = lower(top_cascode, v(xcore.xtop0_2.mid) - v(xcore.source_top0) - cascode_sat)
+let top_cascode = lower(top_cascode, v(xcore.xtop0_3.mid) - v(xcore.source_top0) - cascode_sat)
+let top_cascode = lower(top_cascode, v(xcore.xtop0_4.mid) - v(xcore.source_top0) - cascode_sat)
+let top_cascode = lower(top_cascode, v(xcore.xtop0_5.mid) - v(xcore.source_top0) - cascode_sat)
+let top_cascode = lower(top_cascode, v(xcore.xtop0_6.mid) - v(xcore.source_top0) - cascode_sat)
+let top_cascode = lower(top_cascode, v(xcore.xtop0_7.mid) - v(xcore.source_top0) - cascode_sat)
+let top_switch_p = v(xcore.source_top0) - v(outp) - @n.xreplica_top_p.nsg13_lv_pmos[vdss]
+let top_switch_n = v(xcore.source_top0) - v(outn) - @n.xreplica_top_n.nsg13_lv_pmos[vdss]
+
+* middle unit 0
+let mid_finger = v(vdda) - v(xcore.xmid0.mid) - source_sat
+let mid_cascode = v(xcore.xmid0.mid) - v(xcore.source_mid0) - cascode_sat
+let mid_switch_p = v(xcore.source_mid0) - v(outp) - @n.xreplica_mid_p.nsg13_lv_pmos[vdss]
+let mid_switch_n = v(xcore.source_mid0) - v(outn) - @n.xreplica_mid_n.nsg13_lv_pmos[vdss]
+
+* low cells, least of the three for the stacks
+let lsb_finger = lower(lower(v(vdda) - v(xlsb.cell0_mid), v(vdda) - v(xlsb.cell1_mid)), v(vdda) - v(xlsb.cell2_mid)) - source_sat
+let lsb_cascode = lower(v(xlsb.cell0_mid) - v(xlsb.source_lsb0), v(xlsb.cell1_mid) - v(xlsb.source_lsb1))
+let lsb_cascode = lower(lsb_cascode, v(xlsb.cell2_mid) - v(xlsb.source_lsb2)) - cascode_sat
+let lsb0_switch_p = v(xlsb.source_lsb0) - v(outp) - @n.xreplica_lsb0_p.nsg13_lv_pmos[vdss]
+let lsb0_switch_n = v(xlsb.source_lsb0) - v(outn) - @n.xreplica_lsb0_n.nsg13_lv_pmos[vdss]
+let lsb1_switch_p = v(xlsb.source_lsb1) - v(outp) - @n.xreplica_lsb1_p.nsg13_lv_pmos[vdss]
+let lsb1_switch_n = v(xlsb.source_lsb1) - v(outn) - @n.xreplica_lsb1_n.nsg13_lv_pmos[vdss]
+let lsb2_switch_p = v(xlsb.source_lsb2) - v(outp) - @n.xreplica_lsb2_p.nsg13_lv_pmos[vdss]
+let lsb2_switch_n = v(xlsb.source_lsb2) - v(outn) - @n.xreplica_lsb2_n.nsg13_lv_pmos[vdss]
+
+* code 511, switches into outp
+meas tran switch_top_511 min top_switch_p from=600n to=1000n
+meas tran switch_mid_511 min mid_switch_p from=600n to=1000n
+meas tran switch_lsb0_511 min lsb0_switch_p from=600n to=1000n
+meas tran switch_lsb1_511 min lsb1_switch_p from=600n to=1000n
+meas tran switch_lsb2_511 min lsb2_switch_p from=600n to=1000n
+meas tran cascode_top_511 min top_cascode from=600n to=1000n
+meas tran cascode_mid_511 min mid_cascode from=600n to=1000n
+meas tran cascode_lsb_511 min lsb_cascode from=600n to=1000n
+meas tran finger_top_511 min top_finger from=600n to=1000n
+meas tran finger_mid_511 min mid_finger from=600n to=1000n
+meas tran finger_lsb_511 min lsb_finger from=600n to=1000n
+
+* code 0, switches into outn, before the first step and after the second
+meas tran switch_top_start min top_switch_n from=400n to=500n
+meas tran switch_mid_start min mid_switch_n from=400n to=500n
+meas tran switch_lsb0_start min lsb0_switch_n from=400n to=500n
+meas tran switch_lsb1_start min lsb1_switch_n from=400n to=500n
+meas tran switch_lsb2_start min lsb2_switch_n from=400n to=500n
+meas tran cascode_top_start min top_cascode from=400n to=500n
+meas tran cascode_mid_start min mid_cascode from=400n to=500n
+meas tran cascode_lsb_start min lsb_cascode from=400n to=500n
+meas tran finger_top_start min top_finger from=400n to=500n
+meas tran finger_mid_start min mid_finger from=400n to=500n
+meas tran finger_lsb_start min lsb_finger from=400n to=500n
+meas tran switch_top_end min top_switch_n from=1100n to=1250n
+meas tran switch_mid_end min mid_switch_n from=1100n to=1250n
+meas tran switch_lsb0_end min lsb0_switch_n from=1100n to=1250n
+meas tran switch_lsb1_end min lsb1_switch_n from=1100n to=1250n
+meas tran switch_lsb2_end min lsb2_switch_n from=1100n to=1250n
+meas tran cascode_top_end min top_cascode from=1100n to=1250n
+meas tran cascode_mid_end min mid_cascode from=1100n to=1250n
+meas tran cascode_lsb_end min lsb_cascode from=1100n to=1250n
+meas tran finger_top_end min top_finger from=1100n to=1250n
+meas tran finger_mid_end min mid_finger from=1100n to=1250n
+meas tran finger_lsb_end min lsb_finger from=1100n to=1250n
+
+* in mV, the low cells' switches also as the least of the three
+let switch_top_511_mv = 1e3*switch_top_511
+let switch_mid_511_mv = 1e3*switch_mid_511
+let switch_lsb0_511_mv = 1e3*switch_lsb0_511
+let switch_lsb1_511_mv = 1e3*switch_lsb1_511
+let switch_lsb2_511_mv = 1e3*switch_lsb2_511
+let switch_lsb_511_mv = 1e3*lower(lower(switch_lsb0_511, switch_lsb1_511), switch_lsb2_511)
+let cascode_top_511_mv = 1e3*cascode_top_511
+let cascode_mid_511_mv = 1e3*cascode_mid_511
+let cascode_lsb_511_mv = 1e3*cascode_lsb_511
+let finger_top_511_mv = 1e3*finger_top_511
+let finger_mid_511_mv = 1e3*finger_mid_511
+let finger_lsb_511_mv = 1e3*finger_lsb_511
+let switch_top_0_mv = 1e3*lower(switch_top_start, switch_top_end)
+let switch_mid_0_mv = 1e3*lower(switch_mid_start, switch_mid_end)
+let switch_lsb0_0_mv = 1e3*lower(switch_lsb0_start, switch_lsb0_end)
+let switch_lsb1_0_mv = 1e3*lower(switch_lsb1_start, switch_lsb1_end)
+let switch_lsb2_0_mv = 1e3*lower(switch_lsb2_start, switch_lsb2_end)
+let switch_lsb_0_mv = lower(lower(switch_lsb0_0_mv, switch_lsb1_0_mv), switch_lsb2_0_mv)
+let cascode_top_0_mv = 1e3*lower(cascode_top_start, cascode_top_end)
+let cascode_mid_0_mv = 1e3*lower(cascode_mid_start, cascode_mid_end)
+let cascode_lsb_0_mv = 1e3*lower(cascode_lsb_start, cascode_lsb_end)
+let finger_top_0_mv = 1e3*lower(finger_top_start, finger_top_end)
+let finger_mid_0_mv = 1e3*lower(finger_mid_start, finger_mid_end)
+let finger_lsb_0_mv = 1e3*lower(finger_lsb_start, finger_lsb_end)
+print switch_top_511_mv switch_mid_511_mv switch_lsb_511_mv switch_lsb0_511_mv switch_lsb1_511_mv switch_lsb2_511_mv
+print cascode_top_511_mv cascode_mid_511_mv cascode_lsb_511_mv finger_top_511_mv finger_mid_511_mv finger_lsb_511_mv
+print switch_top_0_mv switch_mid_0_mv switch_lsb_0_mv switch_lsb0_0_mv switch_lsb1_0_mv switch_lsb2_0_mv
+print cascode_top_0_mv cascode_mid_0_mv cascode_lsb_0_mv finger_top_0_mv finger_mid_0_mv finger_lsb_0_mv
 rusage time
 .endc
 .end
