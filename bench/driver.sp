@@ -31,10 +31,16 @@ xdriver vdda 0 q qb gp gn sherot_driver
 cw_gp gp 0 10f
 cw_gn gn 0 10f
 
-* the three low cells follow the same latch through drivers of their own
-xdriver_lsb0 vdda 0 q qb gp_lsb0 gn_lsb0 sherot_driver
-xdriver_lsb1 vdda 0 q qb gp_lsb1 gn_lsb1 sherot_driver
-xdriver_lsb2 vdda 0 q qb gp_lsb2 gn_lsb2 sherot_driver
+* the three low cells follow the same data through latches and drivers of their own
+rdata_lsb0 data_source d_lsb0 2k
+rdata_lsb1 data_source d_lsb1 2k
+rdata_lsb2 data_source d_lsb2 2k
+xlatch_lsb0 vdda 0 ck ckb d_lsb0 q_lsb0 qb_lsb0 sherot_latch
+xlatch_lsb1 vdda 0 ck ckb d_lsb1 q_lsb1 qb_lsb1 sherot_latch
+xlatch_lsb2 vdda 0 ck ckb d_lsb2 q_lsb2 qb_lsb2 sherot_latch
+xdriver_lsb0 vdda 0 q_lsb0 qb_lsb0 gp_lsb0 gn_lsb0 sherot_driver
+xdriver_lsb1 vdda 0 q_lsb1 qb_lsb1 gp_lsb1 gn_lsb1 sherot_driver
+xdriver_lsb2 vdda 0 q_lsb2 qb_lsb2 gp_lsb2 gn_lsb2 sherot_driver
 cw_gp_lsb0 gp_lsb0 0 10f
 cw_gn_lsb0 gn_lsb0 0 10f
 cw_gp_lsb1 gp_lsb1 0 10f
@@ -42,7 +48,7 @@ cw_gn_lsb1 gn_lsb1 0 10f
 cw_gp_lsb2 gp_lsb2 0 10f
 cw_gn_lsb2 gn_lsb2 0 10f
 
-* the other 16 latches as clock load
+* the other 13 latches as clock load
 xload_latch1 vdda 0 ck ckb 0 q1 qb1 sherot_latch
 xload_latch2 vdda 0 ck ckb 0 q2 qb2 sherot_latch
 xload_latch3 vdda 0 ck ckb 0 q3 qb3 sherot_latch
@@ -56,9 +62,6 @@ xload_latch10 vdda 0 ck ckb 0 q10 qb10 sherot_latch
 xload_latch11 vdda 0 ck ckb 0 q11 qb11 sherot_latch
 xload_latch12 vdda 0 ck ckb 0 q12 qb12 sherot_latch
 xload_latch13 vdda 0 ck ckb 0 q13 qb13 sherot_latch
-xload_latch14 vdda 0 ck ckb 0 q14 qb14 sherot_latch
-xload_latch15 vdda 0 ck ckb 0 q15 qb15 sherot_latch
-xload_latch16 vdda 0 ck ckb 0 q16 qb16 sherot_latch
 
 * top unit 0 and the low cells switch, every other unit steered to outn
 xbias vdda 0 iref vbp vbpc sherot_bias
