@@ -7,6 +7,7 @@ sherot driver: switch gate crossing and source node excursion of top unit 0
 .include ../spice/sherot_bias.spice
 .include ../spice/sherot_lsb.spice
 .include ../spice/sherot_load.spice
+.include ../spice/sherot_analog_wires.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -20,16 +21,16 @@ cref iref 0 2p
 vclk clock_source 0 pulse({vdd} 0 125n 0.2n 0.2n 124.8n 250n)
 rclk clock_source clk 50
 xclkbuf vdda 0 clk ck ckb sherot_clkbuf
-cw_ck ck 0 30f
-cw_ckb ckb 0 30f
+cw_ck ck 0 0.65f
+cw_ckb ckb 0 0.65f
 
 * data pin moves 0.5 ns after each falling edge, so q rises at 250 ns and falls at 500 ns
 vdata data_source 0 pwl(0 0 125.6n 0 125.8n {vddd} 375.6n {vddd} 375.8n 0)
 rdata data_source d 2k
 xlatch vdda 0 ck ckb d q qb sherot_latch
 xdriver vdda 0 q qb gp gn sherot_driver
-cw_gp gp 0 10f
-cw_gn gn 0 10f
+cw_gp gp 0 0.7f
+cw_gn gn 0 0.7f
 
 * the three low cells follow the same data through latches and drivers of their own
 rdata_lsb0 data_source d_lsb0 2k
@@ -41,12 +42,12 @@ xlatch_lsb2 vdda 0 ck ckb d_lsb2 q_lsb2 qb_lsb2 sherot_latch
 xdriver_lsb0 vdda 0 q_lsb0 qb_lsb0 gp_lsb0 gn_lsb0 sherot_driver
 xdriver_lsb1 vdda 0 q_lsb1 qb_lsb1 gp_lsb1 gn_lsb1 sherot_driver
 xdriver_lsb2 vdda 0 q_lsb2 qb_lsb2 gp_lsb2 gn_lsb2 sherot_driver
-cw_gp_lsb0 gp_lsb0 0 10f
-cw_gn_lsb0 gn_lsb0 0 10f
-cw_gp_lsb1 gp_lsb1 0 10f
-cw_gn_lsb1 gn_lsb1 0 10f
-cw_gp_lsb2 gp_lsb2 0 10f
-cw_gn_lsb2 gn_lsb2 0 10f
+cw_gp_lsb0 gp_lsb0 0 0.7f
+cw_gn_lsb0 gn_lsb0 0 0.7f
+cw_gp_lsb1 gp_lsb1 0 0.7f
+cw_gn_lsb1 gn_lsb1 0 0.7f
+cw_gp_lsb2 gp_lsb2 0 0.7f
+cw_gn_lsb2 gn_lsb2 0 0.7f
 
 * the other 13 latches as clock load
 xload_latch1 vdda 0 ck ckb 0 q1 qb1 sherot_latch
@@ -72,9 +73,8 @@ xcore vdda vbp vbpc outp outn
 xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
 xload 0 outp outn sherot_load
 
-* wire loads, low cells to the core's outputs, 100 um
-cw_outp outp vdda 10f
-cw_outn outn vdda 10f
+* wiring between the leaves
+xwires vdda 0 vbp vbpc outp outn sherot_analog_wires
 
 * next stage
 xnext_p outp 0 cap_cmim w=25.8u l=25.8u

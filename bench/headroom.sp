@@ -1,6 +1,7 @@
 sherot headroom: saturation margin of every unit finger, every low cell's stack and the reference pair over the full-scale steps, and of the output path at codes 0 and 511
 .param vdd=1.2 vddd=1.2
 .include ../spice/sherot_retiming.spice
+.include ../spice/sherot_analog_wires.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -54,9 +55,8 @@ xcore vdda vbp vbpc outp outn
 xlsb vdda vbp vbpc outp outn gp_lsb0 gp_lsb1 gp_lsb2 gn_lsb0 gn_lsb1 gn_lsb2 sherot_lsb
 xload 0 outp outn sherot_load
 
-* wire loads, low cells to the core's outputs, 100 um
-cw_outp outp vdda 10f
-cw_outn outn vdda 10f
+* wiring between the leaves
+xwires vdda 0 vbp vbpc outp outn sherot_analog_wires
 
 * next stage
 xnext_p outp 0 cap_cmim w=25.8u l=25.8u

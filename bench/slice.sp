@@ -12,16 +12,16 @@ vhalf half 0 {vdd/2}
 vclk clock_source 0 pulse({vdd} 0 125n 0.2n 0.2n 124.8n 250n)
 rclk clock_source clk 50
 xclkbuf vdda 0 clk ck ckb sherot_clkbuf
-cw_ck ck 0 30f
-cw_ckb ckb 0 30f
+cw_ck ck 0 0.65f
+cw_ckb ckb 0 0.65f
 
 * data pin moves 0.5 ns after each falling edge, so q rises at 250 ns and falls at 500 ns
 vdata data_source 0 pwl(0 0 125.6n 0 125.8n {vddd} 375.6n {vddd} 375.8n 0)
 rdata data_source d 2k
 xlatch vdda 0 ck ckb d q qb sherot_latch
 xdriver vdda 0 q qb gp gn sherot_driver
-cw_gp gp 0 10f
-cw_gn gn 0 10f
+cw_gp gp 0 0.7f
+cw_gn gn 0 0.7f
 
 * switch pair of a top unit, fed with its 8 uA, into a low-impedance output near 0.15 V
 isource 0 source 8u
@@ -33,16 +33,16 @@ xswitch_n out gn source source sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.
 rdata_mid data_source d_mid 2k
 xlatch_mid vdda 0 ck ckb d_mid q_mid qb_mid sherot_latch
 xdriver_mid vdda 0 q_mid qb_mid gp_mid gn_mid sherot_driver
-cw_gp_mid gp_mid 0 10f
-cw_gn_mid gn_mid 0 10f
+cw_gp_mid gp_mid 0 0.7f
+cw_gn_mid gn_mid 0 0.7f
 isource_mid 0 source_mid 1u
 xswitch_mid_p out gp_mid source_mid source_mid sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswitch_mid_n out gn_mid source_mid source_mid sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 rdata_lsb data_source d_lsb 2k
 xlatch_lsb vdda 0 ck ckb d_lsb q_lsb qb_lsb sherot_latch
 xdriver_lsb vdda 0 q_lsb qb_lsb gp_lsb gn_lsb sherot_driver
-cw_gp_lsb gp_lsb 0 10f
-cw_gn_lsb gn_lsb 0 10f
+cw_gp_lsb gp_lsb 0 0.7f
+cw_gn_lsb gn_lsb 0 0.7f
 isource_lsb 0 source_lsb 125n
 xswitch_lsb_p out gp_lsb source_lsb source_lsb sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xswitch_lsb_n out gn_lsb source_lsb source_lsb sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
