@@ -6,9 +6,10 @@ small NumPy model of the selection rule for the mismatch figures. A second readi
 specification added case 10. A review of the first cut on the schematic, with short simulations at one corner
 each, added cases 11 to 17, and a review of the plan for the model, the array bench and the CI budget added
 cases 18 to 21. A review of the signed-off converter, with short runs at one corner each, added cases 22 to 27,
-and a review of the plan for drawing every leaf added cases 28 and 29. Each case below names the failing case,
-its severity, the fix taken into the plan, and the test or run of the project that covers it. Every covering
-part is built, apart from the placing scripts of case 28, which come with the channel and the macro.
+a review of the plan for drawing every leaf added cases 28 and 29, and a review of the drawn leaves, with short
+runs at one corner each and a scan of the leaves' wells, labels and edges, added cases 30 to 39. Each case below
+names the failing case, its severity, the fix taken into the plan, and the test or run of the project that covers
+it. Every covering part is built.
 
 .. list-table::
    :header-rows: 1
@@ -229,11 +230,14 @@ part is built, apart from the placing scripts of case 28, which come with the ch
      - Every script that places drawn cells checks 1.8 um between wells on different nets on its flattened layout
        and fails the build. Each leaf's script runs the check on its own cell through the shared drawing module,
        and nothing in another well may stand within 1.11 um below the core.
-     - each leaf's script (make layout); the channel and macro scripts, which place the leaves, are not built yet
+     - each leaf's script, and the channel's and the macro's scripts on their flattened layouts, on every side of
+       every cell (make layout)
    * - 29
      - The driver's two 40 fF MIM capacitors were 5.2 um squares, wider than the core's switch pitch of 4.7 um, so
        a row of slices could not sit under the switch row and the gate lines would jog.
      - misleads
      - Each capacitor is a 3.2 by 8.45 um rectangle of the same area, stacked along the driver, and the latch and
        driver are each drawn 4.7 um wide so that they stack into one slice at the switch pitch.
-     - sherot_retiming configuration (DRC, LVS, and the slice's rows on its extraction)
+     - sherot_retiming configuration (DRC, LVS, and the slice's rows on its extraction); the macro's DRC and LVS,
+       with the 17 slices under the switch row at its pitch and their gate lines running straight into the
+       switch gates

@@ -13,17 +13,24 @@ code[8:0], dem_en, rst_n
 sherot_logic: register on the falling edge of clk, rotation encoder, two 7-unit rotators
    | sel_top[6:0]  sel_mid[6:0]  sel_lsb[2:0]
    v
-sherot_retiming: 17 x sherot_latch (transparent while clk is high) <-- sherot_clkbuf <-- clk
-                 17 x sherot_driver (low crossing) --> gp/gn pairs
+sherot_macro (drawn, 125.6 x 114.1 um)
+  sherot_analog
+    sherot_bias <-- iref (2 uA); vbp, vbpc to the channel
+    sherot_channel
+      sherot_retiming: 17 x sherot_latch (transparent while clk is high) <-- sherot_clkbuf <-- clk
+                       17 x sherot_driver (low crossing) --> gp/gn pairs
+      sherot_core (7 x 8 uA, 7 x 1 uA) + sherot_lsb (500, 250, 125 nA)
+  sherot_load (2 x 4 kOhm rppd to vssa)
    v
-sherot_core (7 x 8 uA, 7 x 1 uA) + sherot_lsb (500, 250, 125 nA) <-- vbp, vbpc <-- sherot_bias <-- iref (2 uA)
-   v
-outp, outn --> sherot_load (2 x 4 kOhm rppd to vssa) --> next stage (1 pF each, in the testbench)
+outp, outn --> next stage (1 pF each, in the testbench)
 ```
 
 Every analog leaf (sherot_bias, sherot_core, sherot_lsb, sherot_latch, sherot_driver, sherot_clkbuf and
-sherot_load) is drawn, and every bench simulates the netlists extracted from their layouts. The retiming
-and the analog top are schematics that place the leaves, with estimated loads for the wires between them.
+sherot_load) is drawn, and the leaves are placed into one analog macro, sherot_macro, which passes DRC and LVS
+as a whole and comes with an abstract LEF view for place and route. The benches simulate the netlists extracted
+from the leaves' layouts. The retiming, the channel and the analog top stay schematics that place the leaves,
+and the loads of the wires between the leaves in them are taken from the macro's extraction. The macro's own
+configuration simulates its flat extraction.
 
 The bias is a wide-swing cascode mirror of the 2 uA reference. Its reference pair is two replicas of a unit
 finger, and the reference cascode takes a gate about 50 mV above the core's cascode gate (vbpc_ref, from a
@@ -141,19 +148,54 @@ layout, so every bench that includes it simulates its extracted netlist (capacit
 |---|---|---|---|
 | sherot_core | 63.9 x 63.3 um, 4046 um2 | 63 unit fingers and one dummy in an 8 x 8 common-centroid array inside a ring of 36 dummy fingers; each top unit holds one finger in every row, point-symmetric about the centre, and the seven middle fingers stand in the two centre columns; 14 switch pairs in a row below, each in its own n-well tied to its source node | sherot_core.toml: core_current |
 | sherot_bias | 37.9 x 13.3 um, 504 um2 | reference pair and copy as unit fingers in one row between two dummy fingers, in the core's orientation; sink pair side by side; the lift resistor folded into three rppd segments | sherot_bias.toml: bias_finger |
-| sherot_lsb | 118.0 x 10.6 um, 1251 um2 | the 14 series fingers in one row between two dummies, each cell's stack together; three switch pairs in their own wells; a vdda shield between the output buses and vbpc | sherot_lsb.toml: lsb_weight |
+| sherot_lsb | 15.0 x 57.9 um, 868 um2 | the 14 series fingers in two columns of nine places on the core's row pitch, a dummy at each end of each column; the 125 nA cell up the left column, the 500 and 250 nA cells up the right, each finger joined to the next by a straight Metal1 line; three switch pairs that continue the core's switch row at its 4.7 um pitch, each in its own well, their gate lines straight down to the lower edge | sherot_lsb.toml: lsb_weight |
 | sherot_load | 31.4 x 34.1 um, 1070 um2 | each load two rppd segments of 4 x 30.59 um, drawn A B B A with a dummy segment at each end | sherot_load.toml: load_value, load_match |
 | sherot_latch | 4.7 x 10.1 um, 47 um2 | drawn at the core's switch pitch, to stack over the driver as one slice | sherot_retiming.toml: slice_delay |
 | sherot_driver | 4.7 x 23.2 um, 109 um2 | at the switch pitch, its two 40 fF MIM capacitors 3.2 x 8.45 um rectangles of the 5.2 um square's area | sherot_retiming.toml: driver_crossing |
 | sherot_clkbuf | 7.4 x 14.4 um, 107 um2 | ck and ckb paths as mirror images, leaving on wires of equal length | sherot_retiming.toml: clock_skew |
 
 The sizes are those that `make layout` prints. Each script places its cell's substrate tie. The core and the low
-cells have no ground port, so their ties stay unconnected until a parent wires them, and their extraction names
-the substrate untied_substrate.
+cells have no ground port, so their extraction alone names the substrate untied_substrate. The channel wires
+both ties to vssa.
 
 ![The drawn leaves](doc/sherot_leaves.png)
 
-The picture is drawn by `make pictures` (layout/plot.py), which also draws the core alone (doc/sherot_core.png).
+Two placing scripts assemble the leaves, with straight tracks drawn net by net and no router. They read the
+leaves' GDS, take every place from the leaves' labels and tracks, and check 1.8 um between wells on the
+flattened result, on every side of every cell.
+
+| Cell | Size | Drawing |
+|---|---|---|
+| sherot_channel (layout/sherot_channel.py) | 94.0 x 98.2 um, 9226 um2 | the core, with the low cells beside it so that their switch pairs continue the core's switch row and their finger well abuts the core's; the 17 slices (driver over latch) under the switch row at its 4.7 um pitch, mirrored to face it, so that each driver's gp and gn run straight into its switch gates; the clock buffer 1.8 um left of the first slice, its ck and ckb reaching the latches' clock tracks on wires of equal length; the slice row's vdda and vssa rails taken to trunks at both ends; the core's and low cells' vdda, vbp and vbpc tracks joined row by row; both substrate ties strapped to vssa |
+| sherot_macro (layout/sherot_macro.py) | 125.6 x 114.1 um, 14332 um2 | the channel, the bias 2 um above the core, fed from the core's vbp and vbpc lines, and the load beside the channel's trunks; iref and vdda on the top edge, clk on the left edge, the 17 select lines on the lower edge, outp, outn and vssa on the right edge |
+
+The macro is signed off in signoff/sherot_macro.toml (kind analog): DRC, LVS against its schematic, its LEF,
+extraction, and the settling row macro_settling on its flat extraction at tt, slow and fast. Its LVS netlist,
+build/lvs/sherot_macro.spice, is the macro's schematic (spice/sherot_macro.spice and the cells below it) less the
+estimated wire loads, which LVS would take for devices. `make layout` also writes the macro's abstract view,
+build/lef/sherot_macro.lef, with Magic's `lef write -hide` (layout/lef.tcl): every port as a pin on its edge,
+everything else as obstruction.
+
+![The drawn macro](doc/sherot_macro.png)
+
+The pictures are drawn by `make pictures` (layout/plot.py), which also draws the core alone
+(doc/sherot_core.png).
+
+The wire loads that stay in the parents' schematics come from the macro's extraction at tt (`signoff extract`
+of the macro and of each leaf at commit 5e42262, capacitance only), as the macro's capacitance on each net less
+the same net's capacitance in the leaves' own extractions, by hand. Couplings over 1 fF between nets are kept as
+capacitors between those nets, and the rest goes to vssa.
+
+| Wire load | Estimate before | Extracted | In the schematics |
+|---|---|---|---|
+| each gate line gp_*, gn_* (sherot_retiming.spice) | 10 fF to vssa | 0.34 to 0.79 fF, no coupling over 1 fF | 0.7 fF to vssa |
+| ck and ckb trunks (sherot_retiming.spice) | 30 fF each to vssa | 0.64 and 0.65 fF, no coupling over 1 fF | 0.65 fF each to vssa |
+| outp and outn (sherot_analog_wires.spice) | 10 fF each to vdda | 5.45 and 5.41 fF: 3.85 fF between them, 0.97 and 1.39 fF to vssa | 3.9 fF between them, 1.6 fF each to vssa |
+| vbp (sherot_analog_wires.spice) | none | 12.70 fF: 5.83 fF to vbpc, 3.94 fF to vdda, 1.60 fF to vssa | 5.8 fF to vbpc, 3.9 fF to vdda, 2.9 fF to vssa |
+| vbpc (sherot_analog_wires.spice) | none | 15.18 fF: 8.26 fF to vdda, 5.83 fF to vbp | 8.3 fF to vdda, 1.1 fF to vssa |
+
+Decks that place leaves directly (driver, slice, latch race, headroom, linearity and the model bench's blocks)
+carry the same loads.
 
 ## CPU time
 
