@@ -15,12 +15,16 @@ pseudo-random generator. The three lowest bits drive binary cells of 500, 250 an
    sherot_logic: register on the falling edge of clk, rotation encoder, two 7-unit rotators
       | sel_top[6:0]  sel_mid[6:0]  sel_lsb[2:0]
       v
-   sherot_retiming: 17 x sherot_latch (transparent while clk is high) <-- sherot_clkbuf <-- clk
-                    17 x sherot_driver (low crossing) --> gp/gn pairs
+   sherot_macro (drawn analog macro)
+     sherot_analog
+       sherot_bias <-- iref; vbp, vbpc to the channel
+       sherot_channel
+         sherot_retiming: 17 x sherot_latch (transparent while clk is high) <-- sherot_clkbuf <-- clk
+                          17 x sherot_driver (low crossing) --> gp/gn pairs
+         sherot_core (7 x 8 uA, 7 x 1 uA) + sherot_lsb (500, 250, 125 nA)
+     sherot_load (2 x 4 kOhm rppd to vssa)
       v
-   sherot_core (7 x 8 uA, 7 x 1 uA) + sherot_lsb (500, 250, 125 nA) <-- vbp, vbpc <-- sherot_bias <-- iref
-      v
-   outp, outn --> sherot_load (2 x 4 kOhm rppd to vssa) --> next stage (1 pF each)
+   outp, outn --> next stage (1 pF each)
 
 Pins
 ----
@@ -56,6 +60,37 @@ Pins
    * - outp, outn
      - output
      - differential voltage across the internal loads, 0 to 0.3 V on each pin; the next stage is 1 pF on each
+
+The analog blocks form one drawn macro, sherot_macro, of 125.6 x 114.1 um, with every pin on its edge. Its
+abstract view, build/lef/sherot_macro.lef, is written from the GDS by ``make layout`` and gives each pin's shape
+on its edge and the rest of the macro as obstruction. The logic is placed and routed apart, and its 17 select
+lines reach the macro's lower edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Macro pin
+     - Edge, layer
+     - Function
+   * - vdda
+     - top, Metal2
+     - analog supply
+   * - iref
+     - top, Metal3
+     - reference current
+   * - clk
+     - left, Metal3
+     - sample clock, into the clock buffer
+   * - sel_top0 to sel_top6, sel_mid0 to sel_mid6, sel_lsb0 to sel_lsb2
+     - lower, Metal2
+     - select lines from the logic, one latch input each
+   * - outp, outn
+     - right, Metal3
+     - outputs across the internal loads
+   * - vssa
+     - right, Metal2
+     - analog ground, also the substrate tie of every block
 
 Operation
 ---------
@@ -376,6 +411,30 @@ gradient does not, because the mean squared distance of a top unit's fingers fro
 0.03 LSB between the middle units, whose single fingers lie 18 to 368 um2 from the centre. These figures come
 from the finger places of layout/sherot_core.py, computed by hand.
 
+Output stage
+------------
+
+At the fast corner every switch works in triode on the side that carries the full scale, at code 511 on outp
+and at code 0 on outn. The headroom bench reads the margin Vsd - Vdsat of each switch from replica switches on
+the real source nodes and outputs: -22 mV for the top units' switches, -43 mV for the middle units' and -58, -87
+and -113 mV for the 500, 250 and 125 nA cells' (extracted leaves, runs at commit 23e85a7). At tt every switch is
+saturated, the 125 nA cell's with 16 mV to spare, and at slow by 124 mV or more. The cascodes keep 0.52 V or more
+at fast, so a unit's output resistance is still set by its cascoded finger. In a schematic replica at fast, run
+by hand, a top unit reads 3.7 GOhm against 10.8 GOhm with its switch held saturated, and the array at code 511
+0.45 GOhm against 1.37 GOhm. The INL that this adds through the loads is below 1e-4 LSB, and the full scale moves
+by less than 0.002 LSB.
+
+The middle units' and the low cells' switches are smaller than the top units', so their drivers cross earlier.
+The middle slice leads the top slice by 0.80, 0.88 and 0.95 ns, and the low slice by 0.93, 1.02 and 1.10 ns, at
+tt, slow and fast (slice bench, extracted latch, driver and clock buffer, ``signoff run`` of sherot_retiming.toml
+at commit ccccdc0). The skew is over long before a sample is read 240 ns after the edge, so the samples carry no
+trace of it, but it shows in the mean over each period, which is what a reconstruction filter sees. A NumPy
+estimate by hand, with LW-DEM selection, nominal units and one 4.5 ns pole, puts the skew alone at a spur of
+-74.2, -73.3 and -72.7 dBc on the -1 dBFS tone of 193 cycles in 4096 samples. Each slice also crosses about
+0.3 ns later on falling data than on rising data, and with that added the largest spur is a second harmonic of
+-71.6, -70.2 and -72.3 dBc. The ideal 9-bit record alone reads 73.4 dBc on the same measure. The real-number
+model carries neither effect.
+
 Area, power and bias
 --------------------
 
@@ -388,7 +447,7 @@ Area, power and bias
    * - Core (the 14 upper units and their switch pairs)
      - 63.9 x 63.3 um, 4046 um2
    * - Low cells (500, 250 and 125 nA with their switch pairs)
-     - 118.0 x 10.6 um, 1251 um2
+     - 15.0 x 57.9 um, 868 um2
    * - Bias
      - 37.9 x 13.3 um, 504 um2
    * - Loads
@@ -400,7 +459,11 @@ Area, power and bias
    * - Clock buffer
      - 7.4 x 14.4 um, 107 um2
    * - Drawn leaves in all, each once, plus 16 more latches and drivers
-     - 9,630 um2, before the wiring between them
+     - 9,247 um2
+   * - Channel (retiming, core and low cells, placed)
+     - 94.0 x 98.2 um, 9226 um2
+   * - Analog macro (bias, channel and loads, placed)
+     - 125.6 x 114.1 um, 14332 um2
    * - Routed logic
      - 180 cells, 2079 um2 of cells in a core of 3456 um2, die 96.4 x 96.4 um
    * - Analog power at tt, 4 MS/s full-scale sine
@@ -411,9 +474,11 @@ Area, power and bias
      - -30.6, -28.4 and -32.0 dB at tt, slow and fast, 180 degrees (one loop-breaking .ac run at each corner,
        by hand, on the bias's schematic with the copy drawn as a whole finger)
 
-The areas are those that ``make layout`` prints for each leaf's bounding box.
+The areas are those that ``make layout`` prints for each cell's bounding box.
 
 .. image:: sherot_leaves.png
+
+.. image:: sherot_macro.png
 
 The bias has no amplifier and no self-biased branch, and its one local loop has a DC gain far below unity, so it
 needs neither compensation nor start-up.
@@ -426,11 +491,11 @@ Known limits
   is likewise short.
 - The model leaves out the slow recovery of the bias nodes after an edge and the retiming's delay from the clock
   pin, as stated above.
-- The leaves are drawn and extracted one by one. The wires between them (gate lines, clock trunks, the low cells'
-  outputs) are still estimates in the retiming's and the analog top's schematics, and no layout yet shows that
-  the leaves connect as the schematic says.
-- The core's and the low cells' substrate ties are drawn but wait for a parent to connect them, so their
-  extraction names the substrate untied_substrate.
+- The benches other than the macro's own simulate the leaves' extractions with the parents on their
+  schematics. The loads of the wires between the leaves in those schematics come from the macro's extraction at
+  tt, by hand, with couplings under 1 fF sent to vssa.
+- The segment skew between the top, middle and low slices is stated above from a NumPy estimate and is not
+  carried by the model.
 - No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, and
   no .noise estimate has been made.
 - The crossings of the process, supply, temperature and passives ranges beyond the three corners were run once

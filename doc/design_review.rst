@@ -241,3 +241,73 @@ it. Every covering part is built.
      - sherot_retiming configuration (DRC, LVS, and the slice's rows on its extraction); the macro's DRC and LVS,
        with the 17 slices under the switch row at its pitch and their gate lines running straight into the
        switch gates
+   * - 30
+     - The low cells were one row of 118.0 x 10.6 um, with a tap between every pair of fingers, their switch pairs at
+       x = 12.7, 71.2 and 100.5 um, gp and gn 0.51 um apart where the driver's leave 0.68 um, outp and outn in the
+       core's reverse order and their well on three edges. Three slices could not sit under their switches, and the
+       macro would be about 118 um wide.
+     - blocks the macro
+     - The low cells are redrawn as two columns of nine places on the core's row pitch beside the core, a dummy at
+       each end of each column, with their switch pairs continuing the core's switch row at 4.7 um, their gate
+       lines on the driver's columns and their buses at the core's heights and order.
+     - lsb_weight row (sherot_lsb.toml); the macro's DRC, LVS and macro_settling row
+   * - 31
+     - The headroom row's binding term was the bias's own reference pair, which never moves with outp, so a switch
+       leaving saturation at full scale could not show. A replica switch put the top switch at -22 mV and the
+       125 nA cell's switch at -113 mV at fast, code 511.
+     - low
+     - The headroom bench prints the output path's margins (switch, cascode and finger of a top unit, a middle unit
+       and each low cell at codes 0 and 511, each output at its full-scale level) apart from the pair, from
+       replica switches in the deck. The row stays the least margin of the stacks and the pair. The datasheet
+       states where the switches leave saturation and what it costs in output resistance.
+     - headroom row at every corner; switch_*, cascode_* and finger_* figures printed
+   * - 32
+     - The parents' wire loads were 10 fF on each gate line and 30 fF on each clock trunk, three to ten times the
+       drawn wiring, all to ground, and none coupled into vbp or vbpc, the one wiring effect that had moved a row.
+       A static row on the macro would see no coupling in its wiring.
+     - misleads
+     - The macro's row is the settling error on its extraction at every corner, with the select lines through
+       2 kOhm and the clock through its real path. The parents' loads come from the macro's extraction, with the
+       couplings over 1 fF (outp to outn, vbp to vbpc and to vdda, vbpc to vdda) kept between their nets.
+     - macro_settling row at every corner (sherot_macro.toml); the README's table of wire loads
+   * - 34
+     - The slice bench loaded its driver with a top unit's switch pair only, while the middle and low switches,
+       being smaller, cross about 1 ns earlier. That segment skew puts a spur of about -70 to -74 dBc into what a
+       reconstruction filter sees, and no model carries it.
+     - low
+     - The slice bench drives a middle and a low slice from the same clock and prints their delays and the
+       segment skew. The datasheet states the skew with its spur estimate.
+     - slice bench (sherot_retiming.toml): delay_mid_ns, delay_lsb_ns and segment_skew_ps printed
+   * - 35
+     - The driver bench hung four drivers on one latch, four times a latch's load in the channel.
+     - low
+     - Each driver has its own latch on the same data and clock, with the clock still loaded by 17 latches.
+     - crossing and lsb_kick rows at every corner
+   * - 36
+     - The clock-skew failure note gave 7 ps or less at every corner, a schematic figure, where the extracted
+       buffer gives 23.1 ps at slow.
+     - low
+     - The note gives the extracted figures.
+     - clock_skew row (sherot_retiming.toml)
+   * - 37
+     - The core's outer switch wells touch its left and right edges, so the keep-out holds on every side; the slice
+       must face the core mirrored, or the latch's well stands 0.69 um from the core's switch wells; the core's
+       and low cells' vbp, vbpc, outp and outn tracks stop short of their edges; and the substrate ties of the
+       core and the low cells carry no metal, so their extraction ties the substrate to ground through 1 mOhm.
+     - low
+     - The channel mirrors every slice to face the switch row, joins the tracks across the gap between the core
+       and the low cells, straps both substrate ties to the vssa rail, and checks the wells of its flattened
+       layout on every side of every cell.
+     - the channel's well check (make layout); the macro's DRC and LVS
+   * - 38
+     - The well check merges the wells before it measures, so touching wells on different nets pass it, and
+       wells on the same net 0.62 to 1.8 um apart are flagged.
+     - low
+     - Kept. Touching wells on different nets short two nets, which LVS reports, and the low cells' finger well
+       abuts the core's, so that the same-net wells merge.
+     - the macro's LVS
+   * - 39
+     - 82 dummies with every terminal on vdda stay in every extracted netlist that a long run simulates.
+     - low
+     - None. They carry no current, and a run without them was not tried.
+     - none
