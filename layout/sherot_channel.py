@@ -1,7 +1,7 @@
 import os
 import sys
 
-from draw import METAL1, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, Drawing
+from draw import METAL1, METAL2, METAL3, METAL3_LABEL, Drawing
 
 # The 17 slices stand under the switch row, mirrored so that each driver's gp and gn run straight up into its
 # switch gates: 14 under the core's switches, 3 under the low cells' switches beside the core.

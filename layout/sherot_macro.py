@@ -1,7 +1,7 @@
 import os
 import sys
 
-from draw import METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, METAL4, Drawing
+from draw import METAL2, METAL3, METAL3_LABEL, METAL4, Drawing
 
 # space between the core's top edge and the bias, for the two bias lines' jogs
 BIAS_GAP = 2000
