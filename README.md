@@ -311,9 +311,9 @@ so that its nets keep their names after extraction.
 | convert | 128 samples of round(255.5 + 255.5 sin(2 pi 7 k / 128)), rotation active, each sample read 240 ns after the rising edge that applies it | max_error_lsb (post script python/sherot/measure.py), p_analog_uw (vdda power over the 128 periods) |
 | fullscale | code 0, then 511, three periods each | ifs_ua = (I(outp) at 511 - I(outp) at 0) x 512/511 |
 | settling | steps 0 to 511, 511 to 0, 0 to 256 and 256 to 0, each held three periods, with a 1 ns time step | error_lsb (full-scale steps) and half_error_lsb (half-scale steps) 100 ns after each rising edge; settle_up_ns, settle_down_ns, settle_half_up_ns and settle_half_down_ns, the time after each edge from which the output stays within 0.5 LSB of its final value; overshoot_lsb, the largest excursion past the final value |
-| headroom | retiming, bias, core and low cells at the top level; every select line steps 0 to 1 to 0 through 2 kOhm, so the switches move on two rising edges | headroom_mv: least Vsd - Vdsat over every finger's source (vdda to its mid node) and cascode (mid node to the unit's source node), over every low cell's stack of sources and of cascodes, and over the reference pair, from 100 ns before the first step to the end. The saturation voltages come from a schematic replica of a unit finger in the deck, on vbp and vbpc with its drain following top unit 0's source node; finger_mv, lsb_mv and reference_mv give each part |
+| headroom | retiming, bias, core and low cells at the top level; every select line steps 0 to 1 to 0 through 2 kOhm, so the switches move on two rising edges | headroom_mv: least Vsd - Vdsat over every finger's source (vdda to its mid node) and cascode (mid node to the unit's source node), over every low cell's stack of sources and of cascodes, and over the reference pair, from 100 ns before the first step to the end; finger_mv, lsb_mv and reference_mv give each part. The output path's margins, printed apart and left out of headroom_mv: switch, cascode and finger of top unit 0, middle unit 0 and the low cells at code 511 (600 to 1000 ns) and code 0 (400 to 500 ns and from 1100 ns), each on the side whose output is at its full-scale level (switch_top_511_mv, cascode_top_511_mv, finger_top_511_mv and the like, the low cells' the least of three with each cell's switch also apart). The saturation voltages come from schematic replicas in the deck: a unit finger on vbp and vbpc with its drain following top unit 0's source node, and a switch of each size tied to its unit's source node and to the output |
 | linearity | all 512 codes at rotation zero in Gray order, switch gates driven from the code bits and their complements through 2 kOhm (the latches and drivers are left out); each code held until the output settles (55 ns, plus 5 ns for each bit position of the bit that moved) and sampled at the close of its hold, in one ngspice process | inl_lsb (differential, endpoint; post script python/sherot/measure.py) |
-| driver | one latch driving top unit 0 and the three low cells through drivers of their own, both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of top unit 0's source node), lsb_dv_mv (largest excursion of a low cell's source node) |
+| driver | four latches on the same data, each through its own 2 kOhm, and the same clock, each driving its own driver: top unit 0 and the three low cells; 13 more latches as clock load; both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of top unit 0's source node), lsb_dv_mv (largest excursion of a low cell's source node) |
 | latch_race | one latch with 16 more as clock load and a driver as its load; data to 1.32 V through 2 kOhm with 0.2 ns edges, rising after one falling clock edge and falling after the next, its delay stepped down from 0.6 ns in 100, 20 and 5 ps to the first miss | margin_ps (0.2 ns less the earliest delay still held) |
 | model | command, for each die: the bias, core, low cells and loads on transistors in one transient of 150 ns holds (every unit alone on outp, all on outn, 32 codes of the tone in climbing order, all on outp, and a full-scale step with 0.2 ns gate edges), gates from bench sources through 2 kOhm; then the model's sample bench in Verilator with rtl/sherot_logic.sv over 4096 samples of the 193-cycle tone with rotation active and held, and of the 1361-cycle tone | sfdr_dbc, sfdr_held_dbc, sfdr_1361_dbc, dem_gain_db, dem_gain_hit, static_error_lsb, the model's parameters, and the array's figures finger_var, gain_error_pct, static_sfdr_dbc, static_sfdr_held_dbc and static_dem_gain_db (python/sherot/model_bench.py) |
 | agreement | command at tt: the model bench's blocks of the die, then the convert deck on the same netlist, and the model on the convert codes | rms_error_lsb, worst_error_lsb over the 128 settled samples, in the die's own differential LSB (python/sherot/agreement.py) |
@@ -323,7 +323,8 @@ so that its nets keep their names after extraction.
 | bias (sherot_bias.toml) | the drawn bias from the bench reference, and one schematic finger on vbp and vbpc with its drain held at 0.6 V, over 3 us | finger_ua, the finger's current averaged over the last microsecond |
 | lsb (sherot_lsb.toml) | the bias on its schematic, the drawn low cells with outp and outn held at 0.15 V, and a schematic finger with its own switch into 0.15 V; every cell to outn, then each cell to outp in turn, 2 us each | lsb_error_lsb, the largest error of the three cells against the finger's current over 8, 4 and 2 |
 | load (sherot_load.toml) | the drawn loads, 32 uA into each side through 10 MOhm, with the next stage | load_ohm (the load farther from 4 kOhm), load_match_pct (100 x \|load_p / load_n - 1\|) |
-| slice (sherot_retiming.toml) | the drawn clock buffer, one drawn latch and driver with 16 more latches as clock load and 30 fF trunk estimates, the clock pin through 50 Ohm, data through 2 kOhm moving 0.5 ns after a falling edge, and a top unit's switch pair fed 8 uA as the driver's load | crossing_v, delay_ns (clock pin's rising edge to the crossing of gp and gn), skew_ps (ck against ckb, both edges) |
+| slice (sherot_retiming.toml) | the drawn clock buffer and three drawn slices (latch and driver) on the same clock and data, with 14 more latches as clock load and the trunk loads of the macro's extraction; the clock pin through 50 Ohm, data through 2 kOhm to each latch, moving 0.5 ns after a falling edge; the slices drive a top unit's switch pair fed 8 uA, a middle unit's fed 1 uA and a low cell's fed 125 nA | crossing_v, delay_ns (clock pin's rising edge to the crossing of gp and gn, top slice), delay_mid_ns, delay_lsb_ns, segment_skew_ps (largest spread of the three crossings, both data directions), skew_ps (ck against ckb, both edges) |
+| macro settling (sherot_macro.toml) | the extracted macro, its 17 select lines from bench sources through 2 kOhm, moving 0.5 ns after a falling edge, the clock pin through 50 Ohm, the bench reference and the 1 pF next stage on each output; codes 0, 511, 0, 255, 256 and 255, each held two periods, with a 2 ns time step | error_lsb, the largest error 100 ns after the rising edge of the steps 0 to 511, 511 to 0, 255 to 256 and 256 to 255 against each code's level at the close of its hold, in the run's own (V(511) - V(0)) / 511; lsb_mv, that LSB; carry_lsb, the step from 255 to 256 in LSB; setup_error_lsb, the same error on the step from 0 to 255 |
 
 The logic bench, bench/sherot_logic_bench.sv, is a self-checking SystemVerilog testbench that signoff runs
 through Icarus (`iverilog -g2012`, `vvp -n`). It drives rtl/sherot_logic.sv and feeds its selection to the
