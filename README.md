@@ -250,7 +250,8 @@ The tests run the Python tests, then `signoff run` on every configuration in sig
     make test
 
 `.ci/run` installs what the tests use, builds everything from source (`make all`: the logic's Verilator model
-for d_cosim, the real-number model's sample bench in Verilator, and every leaf's GDS) and runs `make test`.
+for d_cosim, the real-number model's sample bench in Verilator, every leaf's GDS, the channel's and the macro's
+GDS, the macro's LEF and its LVS netlist) and runs `make test`.
 
 `make flow` takes the logic through the kit's stock OpenROAD-flow-scripts flow and prints the flow bench's
 figures, as the flow bench does in CI.
@@ -261,19 +262,19 @@ figures, as the flow bench does in CI.
 `make crossings` runs each block's shortest bench once at the corner crossings that the supply and
 temperature ranges allow, outside CI, and writes doc/crossings.rst.
 
-`make pictures` draws the pictures of the drawn core and of every drawn leaf (doc/sherot_core.png and
-doc/sherot_leaves.png) from the GDS that `make layout` writes.
+`make pictures` draws the pictures of the drawn core, of every drawn leaf and of the macro (doc/sherot_core.png,
+doc/sherot_leaves.png and doc/sherot_macro.png) from the GDS that `make layout` writes.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off, which this project needs: runs the benches at every corner, checks the drawn core (DRC, LVS, extraction) and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| `signoff` | the project's sign-off, which this project needs: runs the benches at every corner, checks every drawn leaf and the macro (DRC, LVS, LEF, extraction) and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 | every transistor bench, with the kit's PSP models through OSDI |
 | Verilator | the logic, compiled by ngspice's vlnggen for d_cosim, and the real-number model's sample bench (`make model`) |
 | Icarus Verilog 13 | the logic bench: the logic with the real-number model |
-| KLayout with its Python module | every leaf's layout script with the kit's PCells, and the pictures of the leaves |
-| Magic and netgen | extraction and LVS of every drawn leaf, run by signoff |
+| KLayout with its Python module | every leaf's layout script with the kit's PCells, the placing scripts of the channel and the macro, and the pictures |
+| Magic and netgen | extraction and LVS of every drawn leaf and of the macro, run by signoff; Magic also writes the macro's LEF (layout/lef.tcl) |
 | Python 3.11 with NumPy and pytest | measurement code (python/sherot) and its tests; matplotlib for the plots of `make convert` and `make curves` |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the logic's synthesis, place and route on the kit's standard cells (flow bench, `make flow`), and OpenSTA for its timing and power |
 | IHP SG13G2 in $PDK_ROOT | device models and PCells |
@@ -282,15 +283,15 @@ doc/sherot_leaves.png) from the GDS that `make layout` writes.
 
 | Folder | Content |
 |---|---|
-| spice/ | one SPICE subcircuit for each analog block, the retiming group sherot_retiming.spice and the analog top sherot_analog.spice |
-| layout/ | each leaf's KLayout script, the shared drawing helpers (draw.py) and the picture script (plot.py) |
+| spice/ | one SPICE subcircuit for each analog block; the parents: the retiming group sherot_retiming.spice, the channel sherot_channel.spice, the analog top sherot_analog.spice with its wiring loads in sherot_analog_wires.spice, and the macro's schematic sherot_macro.spice |
+| layout/ | each leaf's KLayout script, the placing scripts of the channel and the macro, the shared drawing helpers (draw.py), the LEF script for Magic (lef.tcl) and the picture script (plot.py) |
 | rtl/ | the logic (sherot_logic.sv) and its d_cosim wrapper (sherot_cosim.sv) |
 | model/ | the real-number model (sherot_model.sv) and its sample bench (sherot_model_bench.sv) |
 | flow/ | the flow bench's OpenROAD-flow-scripts configuration, SDC and OpenSTA scripts |
 | bench/ | ngspice testbench decks and their includes, the model bench's block circuit, and the logic bench |
 | python/sherot/ | stimulus, line fit, INL, SFDR, unit figures, the model, agreement and flow benches, record checks, the datasheet's curves and the crossings run |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | sherot.toml, the locked limits sherot.limits.toml, one configuration for each drawn leaf or group of leaves (sherot_core, sherot_bias, sherot_lsb, sherot_load, sherot_retiming), and the open items in pending |
+| signoff/ | sherot.toml, the locked limits sherot.limits.toml, one configuration for each drawn leaf or group of leaves (sherot_core, sherot_bias, sherot_lsb, sherot_load, sherot_retiming) and for the macro (sherot_macro), and the open items in pending |
 | doc/ | datasheet, design review table, corner crossings (generated), notes on design failures, plots |
 
 ## Benches
