@@ -4,13 +4,18 @@ sherot convert: 128-sample coded sine through the whole converter, rotation acti
 .include convert_codes.inc
 
 * The charge tolerance is loosened from its default, because the truncation error of tiny
-* device charges forced most time steps. At 1e-12 the step no longer followed the 40 fF gate
-* lines, and with every leaf drawn one step across a driver's switching could not be followed.
-.option chgtol=1e-13
+* device charges forced most time steps. At 1e-12 alone one step crossed the trip of several
+* drivers' sense inverters and the run stopped, so vbreak ends a step 5, 8, 11, 14 and 17 ns
+* after each rising clock edge, where the drivers switch at every corner.
+.option chgtol=1e-12
+
+* breakpoints over the drivers' switching
+vbreak break 0 pwl(0 0 5n 0 8n 1 11n 0 14n 1 17n 0 250n 0) r=0
 
 .control
 save outp outn vdda vdda#branch
-tran 5n 32.75u
+* steps of up to 50 ns between the edges' transients
+tran 5n 32.75u 0 50n
 
 * power over the 128 samples
 let supply_power = -v(vdda)*i(vdda)

@@ -200,7 +200,7 @@ def test_the_agreement_deck_is_the_convert_deck_on_the_corner_netlist():
     assert not [line for line in deck if line.lower().startswith(".include") and line not in deck[1:3]]
     assert not [line for line in deck if line.startswith(".param vdd")]
     assert "$ROOT" not in "\n".join(deck)
-    assert "tran 5n 32.75u" in deck and "wrdata samples.txt value" in deck
+    assert "tran 5n 32.75u 0 50n" in deck and "wrdata samples.txt value" in deck
 
 
 def test_a_command_without_its_settings_or_model_stops(tmp_path, monkeypatch):
