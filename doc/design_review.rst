@@ -270,6 +270,16 @@ it. Every covering part is built.
        2 kOhm and the clock through its real path. The parents' loads come from the macro's extraction, with the
        couplings over 1 fF (outp to outn, vbp to vbpc and to vdda, vbpc to vdda) kept between their nets.
      - macro_settling row at every corner (sherot_macro.toml); the README's table of wire loads
+   * - 33
+     - The convert deck's charge tolerance of 1e-13 cost about 1.5 times the Newton iterations of 1e-12 and bought
+       nothing in the samples (within 0.002 LSB on a truncated run), while a tolerance change had only moved the
+       stop of 'timestep too small' from one corner to another, so the macro's netlist could bring it back.
+     - misleads
+     - The deck runs at 1e-12 with a bench source that puts a breakpoint 5, 8, 11, 14 and 17 ns after every rising
+       clock edge, over the drivers' switching, and steps of up to 50 ns between the edges. Its samples agree
+       with the deck at 1e-13 within 0.0007 LSB at every corner, for 32% to 52% fewer Newton iterations (failure
+       note "Convert run stopped after a driver's switching").
+     - conversion and conversion_tt rows, agreement row; the README's CPU table
    * - 34
      - The slice bench loaded its driver with a top unit's switch pair only, while the middle and low switches,
        being smaller, cross about 1 ns earlier. That segment skew puts a spur of about -70 to -74 dBc into what a
