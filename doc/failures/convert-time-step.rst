@@ -30,7 +30,9 @@ error allows steps over 5 ns only from about 20 ns after an edge, and the longer
 most 0.1 uV (first 24 samples at tt).
 
 At every corner the samples agree with the deck at 1e-13 within 0.0007 LSB, and max_error_lsb moves by at most
-0.0004 LSB. The analog power reads 0.4% to 0.7% lower, and the Newton iterations fall by 32% to 52%.
+0.0004 LSB. The analog power reads 0.4% to 0.7% lower, and the Newton iterations fall by 32% to 52%. Run alone
+on the machine (load average under 1.5), ``signoff sim`` of the deck took 364 CPU-seconds at tt, 505 at slow and
+388 at fast (user and system time from ``/usr/bin/time``), of which ngspice's analysis took 351, 491 and 376 s.
 
 .. list-table::
    :header-rows: 1
