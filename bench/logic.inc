@@ -1,20 +1,20 @@
-.subckt sherot_logic_cosim vddd clk rst_n dem_en code0 code1 code2 code3 code4 code5 code6 code7 code8
+.subckt sherot_logic_cosim vddd clk rst_n dem_en dem_acc code0 code1 code2 code3 code4 code5 code6 code7 code8
 + sel_top0 sel_top1 sel_top2 sel_top3 sel_top4 sel_top5 sel_top6
 + sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
 + sel_lsb0 sel_lsb1 sel_lsb2
 
 * input thresholds
 * 1 ps is the least delay the bridge accepts.
-a_in [clk rst_n dem_en code8 code7 code6 code5 code4 code3 code2 code1 code0]
-+ [d_clk d_rst_n d_dem_en d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
+a_in [clk rst_n dem_en dem_acc code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [d_clk d_rst_n d_dem_en d_dem_acc d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * verilated logic
-* the nodes follow the wrapper's vectors msb first, in = {clk, rst_n, dem_en, code}
+* the nodes follow the wrapper's vectors msb first, in = {clk, rst_n, dem_en, dem_acc, code}
 * and out = {sel_top, sel_mid, sel_lsb}. the outputs move 0.5 ns after the
 * falling clk edge at every corner, so the latches keep their hold margin.
-a_logic [d_clk d_rst_n d_dem_en d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
+a_logic [d_clk d_rst_n d_dem_en d_dem_acc d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + [d_top6 d_top5 d_top4 d_top3 d_top2 d_top1 d_top0
 + d_mid6 d_mid5 d_mid4 d_mid3 d_mid2 d_mid1 d_mid0 d_lsb2 d_lsb1 d_lsb0]
 + logic_sim

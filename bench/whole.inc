@@ -22,9 +22,12 @@ vreset reset_source 0 pwl(0 0 60n 0 61n {vddd})
 rreset reset_source rst_n 50
 vdem dem_source 0 {vddd}
 rdem dem_source dem_en 50
+* accumulated rotation off
+vacc acc_source 0 0
+racc acc_source dem_acc 50
 
 * converter
-xlogic vddd clk rst_n dem_en code0 code1 code2 code3 code4 code5 code6 code7 code8
+xlogic vddd clk rst_n dem_en dem_acc code0 code1 code2 code3 code4 code5 code6 code7 code8
 + sel_top0 sel_top1 sel_top2 sel_top3 sel_top4 sel_top5 sel_top6
 + sel_mid0 sel_mid1 sel_mid2 sel_mid3 sel_mid4 sel_mid5 sel_mid6
 + sel_lsb0 sel_lsb1 sel_lsb2 sherot_logic_cosim

@@ -9,6 +9,7 @@ module sherot_model_bench;
     logic       clk = 1'b1;
     logic       rst_n = 1'b0;
     logic       dem_en = 1'b1;
+    logic       dem_acc = 1'b0;
     logic [8:0] code = '0;
     logic [6:0] sel_top;
     logic [6:0] sel_mid;
@@ -19,6 +20,7 @@ module sherot_model_bench;
         .clk     (clk),
         .rst_n   (rst_n),
         .dem_en  (dem_en),
+        .dem_acc (dem_acc),
         .code    (code),
         .sel_top (sel_top),
         .sel_mid (sel_mid),
@@ -58,12 +60,14 @@ module sherot_model_bench;
         integer count;
         integer value;
         integer dem;
+        integer accumulated;
         integer record;
         real average;
 
         if (!$value$plusargs("codes=%s", code_path) || !$value$plusargs("samples=%d", samples)
-                || !$value$plusargs("record=%s", record_path) || !$value$plusargs("dem_en=%d", dem))
-            $fatal(1, "usage: +codes=FILE +samples=N +dem_en=0|1 +record=FILE +parameters=FILE");
+                || !$value$plusargs("record=%s", record_path) || !$value$plusargs("dem_en=%d", dem)
+                || !$value$plusargs("dem_acc=%d", accumulated))
+            $fatal(1, "usage: +codes=FILE +samples=N +dem_en=0|1 +dem_acc=0|1 +record=FILE +parameters=FILE");
         if (samples < 1 || samples > MAX_SAMPLES)
             $fatal(1, "samples must lie in 1 to %0d", MAX_SAMPLES);
 
@@ -86,6 +90,7 @@ module sherot_model_bench;
         if (record == 0)
             $fatal(1, "can't open %0s", record_path);
         dem_en = dem[0];
+        dem_acc = accumulated[0];
 
         // reset over two periods
         repeat (2) @(posedge clk);

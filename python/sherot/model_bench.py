@@ -190,14 +190,14 @@ def parameter_lines(model):
     return lines
 
 
-def run_model(program, folder, name, codes, dem_en):
+def run_model(program, folder, name, codes, dem_en, dem_acc=0):
     """The model's record of `codes` (period average and settled value of each sample), run on the die's
-    parameters.txt in `folder`."""
+    parameters.txt in `folder`, with the logic's rotation mode set by dem_en and dem_acc."""
     code_path = folder / f"codes_{name}.txt"
     code_path.write_text("\n".join(map(str, codes)) + "\n")
     output = folder / f"model_{name}.txt"
     command = [str(program), f"+parameters={folder / 'parameters.txt'}", f"+codes={code_path}",
-               f"+samples={len(codes)}", f"+dem_en={dem_en}", f"+record={output}"]
+               f"+samples={len(codes)}", f"+dem_en={dem_en}", f"+dem_acc={dem_acc}", f"+record={output}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
