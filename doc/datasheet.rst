@@ -121,7 +121,7 @@ the code, so a change of rotation mode takes effect on the same rising edge as t
 
 The latch race bench drives one latch's data 0.2 ns after the falling edge at the clk pin, at the slow corner
 with the data swinging to 1.32 V, and moves the data earlier in steps until the latch fails. The latch still
-holds data that moves 0.155 ns before the edge (a margin of 355 ps over the 0.2 ns). The routed logic's earliest
+holds data that moves 0.41 ns before the edge (a margin of 610 ps over the 0.2 ns, CI run of commit 3d4281a). The routed logic's earliest
 select line moves 0.59 ns after the falling edge at the clk pin (flow bench, fast Liberty), so the latches keep
 about 0.75 ns of margin at that arrival. Both figures are taken at the pin, so the clock buffer's delay to the
 latches is inside them.
@@ -129,11 +129,12 @@ latches is inside them.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run`` in the .ci/run of commit 21dd153 on a clean clone. The corners
+Every figure below comes from ``signoff run`` in the .ci/run of commit 3d4281a on a clean clone. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The
 source column says where a figure comes from. "Extracted" means transistors with the netlist of every analog
-leaf extracted from its drawn layout (capacitance only), and the retiming and analog top on their schematics
-with estimated loads for the wires between the leaves. "Model" means the real-number model with its parameters
+leaf extracted from its drawn layout (capacitance only), and the retiming, channel and analog top on their
+schematics with the loads of the wires between the leaves from the macro's extraction. "Extracted macro" means
+the flat extraction of the whole drawn macro. "Model" means the real-number model with its parameters
 from that corner's and die's block runs on the extracted leaves. A model row gives the worst of 20 dies, each
 with its own mismatch draw.
 
@@ -149,15 +150,15 @@ with its own mismatch draw.
      - Source
    * - Conversion: largest settled-sample error from a fitted line, 128-sample coded sine, rotation active
      - at most 1 LSB
-     - 0.045 LSB
+     - 0.044 LSB
      - 0.040 LSB
      - 0.058 LSB
      - extracted, mismatch off
    * - SFDR, -1 dBFS, 193 cycles in 4096 samples, worst of 20 dies
      - at least 55 dBc
-     - 63.69 dBc
-     - 62.70 dBc
-     - 64.35 dBc
+     - 63.63 dBc
+     - 62.65 dBc
+     - 64.31 dBc
      - model
    * - Full scale (512 LSB of output current)
      - 61.44 to 66.56 uA
@@ -167,37 +168,43 @@ with its own mismatch draw.
      - extracted
    * - Differential endpoint INL, rotation held
      - at most 0.25 LSB
-     - 0.063 LSB
-     - 0.057 LSB
-     - 0.075 LSB
+     - 0.062 LSB
+     - 0.056 LSB
+     - 0.074 LSB
      - extracted, mismatch off
    * - Settling error 100 ns after the clock edge, full-scale step
      - at most 0.5 LSB
-     - 0.0022 LSB
+     - 0.0024 LSB
+     - 0.0053 LSB
+     - 0.0020 LSB
+     - extracted
+   * - Settling error 100 ns after the clock edge, steps 0 to 511, 511 to 0, 255 to 256 and 256 to 255
+     - at most 0.5 LSB
+     - 0.0023 LSB
      - 0.0052 LSB
      - 0.0018 LSB
-     - extracted
+     - extracted macro
    * - Settling error 100 ns after the clock edge, half-scale step (0 to 256 and back)
      - at most 0.5 LSB
-     - 0.048 LSB
-     - 0.058 LSB
-     - 0.067 LSB
+     - 0.050 LSB
+     - 0.060 LSB
+     - 0.069 LSB
      - extracted
    * - Time after the clock edge to stay within 0.5 LSB, slowest of the four steps
      -
-     - 39.3 ns
-     - 44.0 ns
-     - 43.0 ns
+     - 31.3 ns
+     - 43.7 ns
+     - 38.9 ns
      - extracted
    * - Largest overshoot past the final value, four steps
      -
-     - 0.60 LSB
+     - 0.25 LSB
      - 0.05 LSB
-     - 4.19 LSB
+     - 3.64 LSB
      - extracted
    * - Power of the analog blocks, 4 MS/s full-scale sine
      - at most 180 uW
-     - 88.1 uW
+     - 86.6 uW
      -
      -
      - extracted
@@ -209,21 +216,21 @@ with its own mismatch draw.
      - routed block, OpenSTA
    * - Total power
      - at most 200 uW
-     - 96.0 uW
+     - 94.6 uW
      -
      -
      - sum of the two above
    * - Model agreement: rms sample error against the transistors, 128 samples
      - at most 0.5 LSB
-     - 0.0140 LSB
+     - 0.0141 LSB
      -
      -
      - model against extracted
    * - SFDR, -1 dBFS, 1361 cycles in 4096 samples, worst of 20 dies (stretch)
      - at least 55 dBc
-     - 63.64 dBc
-     - 62.64 dBc
-     - 64.31 dBc
+     - 63.59 dBc
+     - 62.59 dBc
+     - 64.27 dBc
      - model
    * - Dies whose LW-DEM SFDR beats held rotation by 6 dB (stretch)
      - at least 11 of 20
@@ -233,39 +240,45 @@ with its own mismatch draw.
      - model
    * - Median SFDR gain of LW-DEM over held rotation
      - (6 dB, stretch)
-     - 3.21 dB
-     - 3.38 dB
-     - 2.90 dB
+     - 3.20 dB
+     - 3.33 dB
+     - 2.97 dB
      - model
    * - Worst SFDR with rotation held, of 20 dies
      -
-     - 56.32 dBc
-     - 55.34 dBc
-     - 56.97 dBc
+     - 56.23 dBc
+     - 55.24 dBc
+     - 56.89 dBc
      - model
    * - Differential LSB, (V(511) - V(0)) / 511, median of 20 dies
      -
      - 1.012 mV
-     - 1.104 mV
+     - 1.105 mV
      - 0.920 mV
      - extracted
+   * - Differential LSB of the extracted macro, (V(511) - V(0)) / 511, mismatch off
+     -
+     - 1.011 mV
+     - 1.104 mV
+     - 0.919 mV
+     - extracted macro
    * - Headroom: least Vsd - Vdsat of every finger, every low cell's stack and the reference pair
      - at least 0 mV
      - 31.2 mV
-     - 22.4 mV
-     - 31.3 mV
+     - 22.3 mV
+     - 31.2 mV
      - extracted
    * - Level of the falling switch gate where the rising one passes it
      - at most 0.15 V
-     - 0.052 V
-     - 0.033 V
-     - 0.065 V
+     - 0.047 V
+     - 0.029 V
+     - 0.060 V
      - extracted
    * - Excursion of a low cell's switch source node on an edge
      - at most 50 mV
-     - 15.7 mV
-     - 11.8 mV
-     - 20.8 mV
+     - 20.0 mV
+     - 14.2 mV
+     - 26.9 mV
      - extracted
    * - Finger mismatch: variance of the seven middle units over their mean squared, mean of 20 dies
      - at most 1.0e-4 (tt), 1.44e-4 (slow)
@@ -275,9 +288,9 @@ with its own mismatch draw.
      - extracted
    * - Model against the same die's array at 32 codes, largest of 20 dies
      - at most 0.1 LSB
-     - 0.038 LSB
-     - 0.040 LSB
-     - 0.047 LSB
+     - 0.039 LSB
+     - 0.042 LSB
+     - 0.048 LSB
      - model against extracted
 
 The settling times and the overshoot come from the settling bench with a 1 ns time step, within about 1 ns and
@@ -298,9 +311,9 @@ Each drawn leaf is signed off alone on its extracted netlist with rows of its ow
      - Source
    * - Current of one finger on the bias's vbp and vbpc, drain at 0.6 V
      - 0.97 to 1.03 uA
-     - 1.0115 uA
-     - 1.0138 uA
-     - 1.0109 uA
+     - 1.012 uA
+     - 1.014 uA
+     - 1.011 uA
      - extracted bias
    * - All 63 fingers of the core steered to outp, less all to outn
      - 60.48 to 65.52 uA
@@ -328,21 +341,21 @@ Each drawn leaf is signed off alone on its extracted netlist with rows of its ow
      - extracted load
    * - Level where the driver's gates cross, one slice
      - at most 0.15 V
-     - 0.054 V
-     - 0.034 V
-     - 0.068 V
+     - 0.049 V
+     - 0.030 V
+     - 0.064 V
      - extracted slice
    * - Clock pin's rising edge to the crossing of gp and gn, one slice
      - at most 20 ns
-     - 10.1 ns
-     - 12.7 ns
-     - 9.4 ns
+     - 9.2 ns
+     - 11.7 ns
+     - 8.5 ns
      - extracted slice
    * - Skew between ck and ckb
      - at most 30 ps
-     - 8.0 ps
-     - 23.1 ps
-     - 12.3 ps
+     - 8.8 ps
+     - 24.7 ps
+     - 10.7 ps
      - extracted clock buffer
 
 The logic meets its own rows. The self-checking bench in Icarus finds no failure over every code with rotation
@@ -402,8 +415,14 @@ every code is held at rotation zero until settled, with the switch gates driven 
 
 The settling bench steps the whole converter from code 0 to 511 and back, then from 0 to 256 and back, and
 reads the error 100 ns after each rising clock edge. The plot gives each step at tt against its final value,
-with the 0.5 LSB band shaded. The output stays within 0.5 LSB from 30 to 44 ns after the edge, depending on the
-step and corner. The largest overshoot is 4.19 LSB at fast, on a full-scale step, and 0.60 LSB at tt.
+with the 0.5 LSB band shaded. The output stays within 0.5 LSB from 29 to 44 ns after the edge, depending on the
+step and corner. The largest overshoot is 3.64 LSB at fast, on a full-scale step, and 0.25 LSB at tt.
+
+The macro's own settling bench runs the flat extraction of the whole drawn macro, with its select lines from
+bench sources through 2 kOhm and its clock through the real clock buffer and latch tracks, so that coupling in
+the macro's wiring reaches the output. It steps 0 to 511, 511 to 0, 0 to 255, 255 to 256 and 256 to 255. The
+error 100 ns after the edge stays under 0.006 LSB at every corner, and the step from 255 to 256, where three top
+units hand over to four, reads 0.94, 0.95 and 0.93 LSB at tt, slow and fast with mismatch off.
 
 Every top unit's centroid lies at the centre of the core's array, so a linear gradient cancels. A quadratic
 gradient does not, because the mean squared distance of a top unit's fingers from the centre runs from 349 um2
@@ -417,7 +436,7 @@ Output stage
 At the fast corner every switch works in triode on the side that carries the full scale, at code 511 on outp
 and at code 0 on outn. The headroom bench reads the margin Vsd - Vdsat of each switch from replica switches on
 the real source nodes and outputs: -22 mV for the top units' switches, -43 mV for the middle units' and -58, -87
-and -113 mV for the 500, 250 and 125 nA cells' (extracted leaves, runs at commit 23e85a7). At tt every switch is
+and -113 mV for the 500, 250 and 125 nA cells' (extracted leaves, CI run of commit 3d4281a). At tt every switch is
 saturated, the 125 nA cell's with 16 mV to spare, and at slow by 124 mV or more. The cascodes keep 0.52 V or more
 at fast, so a unit's output resistance is still set by its cascoded finger. In a schematic replica at fast, run
 by hand, a top unit reads 3.7 GOhm against 10.8 GOhm with its switch held saturated, and the array at code 511
@@ -425,11 +444,11 @@ by hand, a top unit reads 3.7 GOhm against 10.8 GOhm with its switch held satura
 by less than 0.002 LSB.
 
 The middle units' and the low cells' switches are smaller than the top units', so their drivers cross earlier.
-The middle slice leads the top slice by 0.80, 0.88 and 0.95 ns, and the low slice by 0.93, 1.02 and 1.10 ns, at
-tt, slow and fast (slice bench, extracted latch, driver and clock buffer, ``signoff run`` of sherot_retiming.toml
-at commit ccccdc0). The skew is over long before a sample is read 240 ns after the edge, so the samples carry no
+The middle slice leads the top slice by 0.80, 0.89 and 0.95 ns, and the low slice by 0.93, 1.03 and 1.11 ns, at
+tt, slow and fast (slice bench, extracted latch, driver and clock buffer, CI run of commit 3d4281a). The skew is over long before a sample is read 240 ns after the edge, so the samples carry no
 trace of it, but it shows in the mean over each period, which is what a reconstruction filter sees. A NumPy
-estimate by hand, with LW-DEM selection, nominal units and one 4.5 ns pole, puts the skew alone at a spur of
+estimate by hand, on the skews of a run at commit ccccdc0 (within 0.01 ns of these), with LW-DEM selection,
+nominal units and one 4.5 ns pole, puts the skew alone at a spur of
 -74.2, -73.3 and -72.7 dBc on the -1 dBFS tone of 193 cycles in 4096 samples. Each slice also crosses about
 0.3 ns later on falling data than on rising data, and with that added the largest spur is a second harmonic of
 -71.6, -70.2 and -72.3 dBc. The ideal 9-bit record alone reads 73.4 dBc on the same measure. The real-number
@@ -467,7 +486,7 @@ Area, power and bias
    * - Routed logic
      - 180 cells, 2079 um2 of cells in a core of 3456 um2, die 96.4 x 96.4 um
    * - Analog power at tt, 4 MS/s full-scale sine
-     - 88.1 uW (convert bench, vdda)
+     - 86.6 uW (convert bench, vdda)
    * - Logic power at typical, same activity
      - 7.94 uW (flow bench, OpenSTA)
    * - Bias loop gain (vbp, copy, sink, vbpc, reference cascode)

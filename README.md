@@ -47,10 +47,11 @@ dies at each corner. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from `signoff run` in the .ci/run of commit 21dd153 on a clean clone, which ended in
+Every figure below comes from `signoff run` in the .ci/run of commit 3d4281a on a clean clone, which ended in
 SIGNOFF PASS for every configuration. Transistor figures are on the netlists extracted from the drawn layouts of
-every analog leaf (capacitance only), with the retiming and the analog top on their schematics and estimated
-loads for the wires between the leaves ("extracted" below). Model figures come from the real-number model,
+every analog leaf (capacitance only), with the retiming, the channel and the analog top on their schematics and
+the loads of the wires between the leaves from the macro's extraction ("extracted" below). The macro's own row
+is on its flat extraction ("extracted macro"). Model figures come from the real-number model,
 whose parameters come from each die's block runs on the extracted leaves. The corners are those of the locked
 limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). A
 model row with 20 dies gives the worst die, each die drawn with its own mismatch seed. The datasheet,
@@ -58,64 +59,72 @@ doc/datasheet.rst, gives the same figures as a reference manual.
 
 | Row | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.045 LSB | 0.040 LSB | 0.058 LSB | extracted |
-| spurs | model.sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.69 dBc | 62.70 dBc | 64.35 dBc | model |
+| conversion_tt, conversion | convert.max_error_lsb | at most 1.0 LSB | 0.044 LSB | 0.040 LSB | 0.058 LSB | extracted |
+| spurs | model.sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.63 dBc | 62.65 dBc | 64.31 dBc | model |
 | full_scale | fullscale.ifs_ua | 61.44 to 66.56 uA | 64.72 uA | 64.88 uA | 64.64 uA | extracted |
-| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.063 LSB | 0.057 LSB | 0.075 LSB | extracted |
-| settling | settling.error_lsb | at most 0.5 LSB | 0.0022 LSB | 0.0052 LSB | 0.0018 LSB | extracted |
-| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 88.1 uW | | | extracted |
+| linearity | linearity.inl_lsb | at most 0.25 LSB | 0.062 LSB | 0.056 LSB | 0.074 LSB | extracted |
+| settling | settling.error_lsb | at most 0.5 LSB | 0.0024 LSB | 0.0053 LSB | 0.0020 LSB | extracted |
+| power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 86.6 uW | | | extracted |
 | logic_power (stretch, no limit) | flow.power_uw | | 7.94 uW | | | routed logic, OpenSTA at typical |
-| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | 96.0 uW | | | sum |
-| agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | 0.0140 LSB | | | model against extracted |
+| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | 94.6 uW | | | sum |
+| agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | 0.0141 LSB | | | model against extracted |
 | logic_bench | logic.failures | 0 | 0 | | | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus |
 | logic_route | flow.drc_violations | 0 | 0 | | | routed logic |
 | logic_setup | flow.setup_slack_ns, worst of slow and fast Liberty | at least 0 ns | 24.36 ns | | | routed logic, OpenSTA |
 | logic_hold | flow.hold_slack_ns, worst of slow and fast Liberty | at least 0 ns | 0.0925 ns | | | routed logic, OpenSTA |
-| spurs_1361 (stretch) | model.sfdr_1361_dbc, worst of 20 dies | at least 55 dBc | 63.64 dBc | 62.64 dBc | 64.31 dBc | model |
+| spurs_1361 (stretch) | model.sfdr_1361_dbc, worst of 20 dies | at least 55 dBc | 63.59 dBc | 62.59 dBc | 64.27 dBc | model |
 | dem_gain (stretch) | model.dem_gain_hit, share of 20 dies | at least 0.55 | 0.15 (missed) | 0.15 (missed) | 0.15 (missed) | model |
-| headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.2 mV | 22.4 mV | 31.3 mV | extracted |
-| settling_half (own row) | settling.half_error_lsb | at most 0.5 LSB | 0.048 LSB | 0.058 LSB | 0.067 LSB | extracted |
-| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.052 V | 0.033 V | 0.065 V | extracted |
-| lsb_kick (own row) | driver.lsb_dv_mv | at most 50 mV | 15.7 mV | 11.8 mV | 20.8 mV | extracted |
-| latch_race (own row, slow) | latch_race.margin_ps | at least 0 ps | | 600 ps | | extracted |
+| headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.2 mV | 22.3 mV | 31.2 mV | extracted |
+| settling_half (own row) | settling.half_error_lsb | at most 0.5 LSB | 0.050 LSB | 0.060 LSB | 0.069 LSB | extracted |
+| crossing (own row) | driver.crossing_v | at most 0.15 V | 0.047 V | 0.029 V | 0.060 V | extracted |
+| lsb_kick (own row) | driver.lsb_dv_mv | at most 50 mV | 20.0 mV | 14.2 mV | 26.9 mV | extracted |
+| latch_race (own row, slow) | latch_race.margin_ps | at least 0 ps | | 610 ps | | extracted |
 | finger_mismatch_tt, finger_mismatch_slow (own rows) | model.finger_var, mean of 20 dies | at most 1.0e-4 (tt), 1.44e-4 (slow) | 6.21e-5 | 8.16e-5 | 5.14e-5 (printed) | extracted |
-| static_sfdr (own row) | model.static_sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.66 dBc | 62.64 dBc | 64.33 dBc | extracted unit currents |
-| static_error (own row) | model.static_error_lsb, worst of 20 dies | at most 0.1 LSB | 0.038 LSB | 0.040 LSB | 0.047 LSB | model against extracted |
+| static_sfdr (own row) | model.static_sfdr_dbc, worst of 20 dies | at least 55 dBc | 63.61 dBc | 62.62 dBc | 64.29 dBc | extracted unit currents |
+| static_error (own row) | model.static_error_lsb, worst of 20 dies | at most 0.1 LSB | 0.039 LSB | 0.042 LSB | 0.048 LSB | model against extracted |
 | spurs_two_dies (own row, target of a fault) | model.sfdr_dbc, worst of dies 1 and 2 | at least 55 dBc | 65.92 dBc | | | model |
-| die_full_scale (stretch) | model.gain_error_pct, 20 dies | -4 to 4% | 0.10 to 2.32% | 0.19 to 2.77% | 0.07 to 2.11% | extracted unit currents |
-| static_dem_gain (stretch) | model.static_dem_gain_db, worst of 20 dies | at least 6 dB | -4.70 dB (missed) | -5.46 dB (missed) | -4.22 dB (missed) | extracted unit currents |
+| die_full_scale (stretch) | model.gain_error_pct, 20 dies | -4 to 4% | 0.09 to 2.32% | 0.19 to 2.76% | 0.06 to 2.11% | extracted unit currents |
+| static_dem_gain (stretch) | model.static_dem_gain_db, worst of 20 dies | at least 6 dB | -4.59 dB (missed) | -5.35 dB (missed) | -4.17 dB (missed) | extracted unit currents |
 | core_current (sherot_core.toml, own row) | core.core_ua | 60.48 to 65.52 uA | 63.71 uA | 63.86 uA | 63.63 uA | extracted core |
-| bias_finger (sherot_bias.toml, own row) | bias.finger_ua | 0.97 to 1.03 uA | 1.0115 uA | 1.0138 uA | 1.0109 uA | extracted bias |
+| bias_finger (sherot_bias.toml, own row) | bias.finger_ua | 0.97 to 1.03 uA | 1.012 uA | 1.014 uA | 1.011 uA | extracted bias |
 | lsb_weight (sherot_lsb.toml, own row) | lsb.lsb_error_lsb | at most 0.05 LSB | 0.027 LSB | 0.024 LSB | 0.032 LSB | extracted low cells |
 | load_value (sherot_load.toml, own row) | load.load_ohm, the load farther from 4 kOhm | 3600 to 4400 Ohm | 4000 Ohm | 4357 Ohm | 3641 Ohm | extracted load |
 | load_match (sherot_load.toml, own row, 20 samples at tt) | load.load_match_pct, worst sample | at most 0.5% | 0.25% | | | extracted load |
-| driver_crossing (sherot_retiming.toml, own row) | slice.crossing_v | at most 0.15 V | 0.054 V | 0.034 V | 0.068 V | extracted slice |
-| slice_delay (sherot_retiming.toml, own row) | slice.delay_ns | at most 20 ns | 10.1 ns | 12.7 ns | 9.4 ns | extracted slice |
-| clock_skew (sherot_retiming.toml, own row) | slice.skew_ps | at most 30 ps | 8.0 ps | 23.1 ps | 12.3 ps | extracted clock buffer |
+| driver_crossing (sherot_retiming.toml, own row) | slice.crossing_v | at most 0.15 V | 0.049 V | 0.030 V | 0.064 V | extracted slice |
+| slice_delay (sherot_retiming.toml, own row) | slice.delay_ns | at most 20 ns | 9.2 ns | 11.7 ns | 8.5 ns | extracted slice |
+| clock_skew (sherot_retiming.toml, own row) | slice.skew_ps | at most 30 ps | 8.8 ps | 24.7 ps | 10.7 ps | extracted clock buffer |
+| macro_settling (sherot_macro.toml, own row) | settling.error_lsb | at most 0.5 LSB | 0.0023 LSB | 0.0052 LSB | 0.0018 LSB | extracted macro |
 
-All four planted faults were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
+All five planted faults were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
 (spurs_two_dies; the core's schematic and layout script are patched together and the GDS is rebuilt),
-fault_logic_wrap8 (logic_bench) and, in sherot_core.toml, fault_layout_trunk (lvs).
+fault_logic_wrap8 (logic_bench), in sherot_core.toml fault_layout_trunk (lvs), and in sherot_macro.toml
+fault_macro_crossed_gates (lvs; the slice of top unit 0 is placed turned, so its gp and gn lines meet the other
+switch gate).
 
 The settling bench also prints how long the output takes to stay within 0.5 LSB after each of its four edges,
-30 to 44 ns over the steps and corners (39.3, 44.0 and 43.0 ns for the slowest step at tt, slow and fast), and
-the largest overshoot past the final value, 0.60, 0.05 and 4.19 LSB. The headroom figure's parts are the
-fingers (75.2, 65.1 and 81.7 mV), the low cells' stacks (72.9, 62.7 and 79.4 mV) and the reference pair (31.2,
-22.4 and 31.3 mV), which binds.
+29 to 44 ns over the steps and corners (31.3, 43.7 and 38.9 ns for the slowest step at tt, slow and fast), and
+the largest overshoot past the final value, 0.25, 0.05 and 3.64 LSB. The macro's settling bench reads a
+differential LSB of 1.011, 1.104 and 0.919 mV on the extracted macro, and its step from 255 to 256 is 0.94, 0.95
+and 0.93 LSB. The headroom figure's parts are the fingers (75.4, 65.1 and 81.8 mV), the low cells' stacks (73.0,
+62.7 and 79.5 mV) and the reference pair (31.2, 22.3 and 31.2 mV), which binds. The output path's margins are
+printed apart: every switch is saturated at tt and slow (the 125 nA cell's by 16 mV at tt, every switch by
+124 mV or more at slow) and works in triode at fast on the side that carries the full scale (-22 mV for the top
+units' switches, -43 mV for the middle units' and -58 to -113 mV for the low cells'), where the cascodes still
+hold 0.52 V or more, so the output resistance stays the cascoded finger's (datasheet, "Output stage").
 
-The model's median gain of LW-DEM over held rotation is 3.2 dB at tt, 3.4 dB at slow and 2.9 dB at fast, and 3
+The model's median gain of LW-DEM over held rotation is 3.2 dB at tt, 3.3 dB at slow and 3.0 dB at fast, and 3
 dies of 20 gain 6 dB or more at each corner. The dem_gain stretch row (11 of 20) stays short, as the design review
 expects: the rotation is a function of the same code, so the converter stays static in the code. With rotation
-held the worst die reads 56.3, 55.3 and 57.0 dBc. The model's own parameters, median over the 20 dies, are:
+held the worst die reads 56.2, 55.2 and 56.9 dBc. The model's own parameters, median over the 20 dies, are:
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| differential LSB, (V(511) - V(0)) / 511 | 1.012 mV | 1.104 mV | 0.920 mV |
-| load_p, load_n | 4003, 4003 Ohm | 4360, 4361 Ohm | 3644, 3645 Ohm |
-| output resistance of the whole array | 15.6 MOhm | 23.3 MOhm | 10.2 MOhm |
-| time constant | 4.52 ns | 5.37 ns | 3.75 ns |
-| delay after the switch gates' edge | 0.45 ns | 0.41 ns | 0.47 ns |
+| differential LSB, (V(511) - V(0)) / 511 | 1.012 mV | 1.105 mV | 0.920 mV |
+| load_p, load_n | 4004, 4003 Ohm | 4361, 4360 Ohm | 3645, 3644 Ohm |
+| output resistance of the whole array | 15.4 MOhm | 22.2 MOhm | 10.2 MOhm |
+| time constant | 4.40 ns | 5.23 ns | 3.64 ns |
+| delay after the switch gates' edge | 0.45 ns | 0.41 ns | 0.48 ns |
 
 The full scale sits 1.0 to 1.4% above 64 uA (64.64 uA at fast to 64.88 uA at slow). The reference pair's source
 runs with about 45 mV less drain voltage than a core finger's, and the 100 MOhm of the bench reference adds about
@@ -130,7 +139,7 @@ met all 150 figures of the driver, headroom, model, latch race and full-scale be
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
 The plot is made by `make convert` from the convert bench at tt. The one shown was drawn by the same plot
-code from the samples of the CI run of commit 21dd153 (every leaf extracted). The datasheet's curves
+code from the samples of the CI run of commit 3d4281a (every leaf extracted). The datasheet's curves
 (doc/transfer.png, doc/spectrum_tt.png, doc/sfdr_dies.png and doc/settling_tt.png) are drawn by
 `make curves` from the records of the same run.
 
@@ -199,44 +208,46 @@ carry the same loads.
 
 ## CPU time
 
-The whole .ci/run of commit 21dd153 took 18 minutes 1 s of wall time on 8 cores and 5,300 CPU-seconds (88
-minutes, user and system time of every process it started, from `/usr/bin/time -v`): the builds, the Python
-tests, all six configurations with every bench, corner, sample and fault, and the flow. That is above the hour
-that the CI budget aims at. Part of it is the host: the linearity bench, which did not change between the two
-runs below, took 382 s of analysis time in this run and 206 s in the CI run of commit c216220 three hours
-earlier on the same machine, and 82 s at tt alone on an idle machine after it (hand run). The .ci/run of commit
-d28b642, which changed only documents and a comment, gave the same figures in 14 minutes 12 s of wall time and
-4,049 CPU-seconds (67 minutes, 3,626 s of ngspice analysis time, 1,553 s of it in convert and 447 s in
-agreement), still above the hour. Convert's charge tolerance of 1e-13 is most of the rise. On a 2-core machine
-the same work takes about 35 to 45 minutes plus the longest single run, inside CI's two hours.
+The whole .ci/run of commit 3d4281a took 18 minutes 38 s of wall time on 8 cores and 5,185 CPU-seconds (86
+minutes, user and system time of every process it started, from `/usr/bin/time -v`), with no other simulation
+on the machine: the builds, the Python tests, all seven configurations with every bench, corner, sample and
+fault, and the flow. That is still above the hour that the CI budget aims at. The convert deck's breakpoints
+(failure note "Convert run stopped after a driver's switching") took convert from 2,222 s of analysis in the CI
+run of commit 21dd153 to 1,416 s, and the macro's configuration added 352 s of analysis and about 35 s of wall
+time for its DRC, LVS, extraction, LEF and fault. Settling, the model bench, linearity and agreement now hold
+most of the rest. On a 2-core machine the same work takes about 45 minutes plus the longest single run (convert
+at slow, about 8.5 minutes), inside CI's two hours.
 
-The table gives each bench's ngspice analysis time summed over its runs, with up to 8 processes sharing the
-cores. The CI run of commit c216220 stopped its convert run at tt and the agreement run after about 17 of their
-33 us (see the failure note "Convert run stopped after a driver's switching"), and ran convert with a charge
-tolerance of 1e-12, so those two rows are shorter there.
+The table gives each bench's ngspice analysis time summed over its runs in the CI run of commit 3d4281a, with up
+to 8 processes sharing the cores, beside the CI run of commit 21dd153.
 
-| Bench | Runs in CI | Analysis time, CI run of 21dd153 (s) | Analysis time, CI run of c216220 (s) |
+| Bench | Runs in CI | Analysis time, CI run of 3d4281a (s) | Analysis time, CI run of 21dd153 (s) |
 |---|---|---|---|
-| convert | tt, slow, fast | 2,222 | 796 (tt stopped at 17 us) |
-| agreement | tt: the convert deck and the model bench's blocks | 580 | 156 (stopped at 17 us) |
-| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 545 | 356 |
-| model | 20 samples at each of tt, slow and fast | 511 (8.5 a sample) | 299 (5.0 a sample) |
-| linearity | tt, slow, fast | 382 | 206 |
-| headroom | tt, slow, fast | 266 | 182 |
-| fullscale | tt, slow, fast | 169 | 108 |
-| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 128 | 125 |
-| driver | tt, slow, fast | 80 | 53 |
-| slice (sherot_retiming.toml) | tt, slow, fast | 53 | 45 |
-| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 10 | 13 |
+| convert | tt, slow, fast | 1,416 | 2,222 |
+| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 587 | 545 |
+| model | 20 samples at each of tt, slow and fast | 581 (9.7 a sample) | 511 (8.5 a sample) |
+| linearity | tt, slow, fast | 459 | 382 |
+| agreement | tt: the convert deck and the model bench's blocks | 362 | 580 |
+| macro settling (sherot_macro.toml) | tt, slow, fast, on the extracted macro | 352 | |
+| headroom | tt, slow, fast | 307 | 266 |
+| fullscale | tt, slow, fast | 168 | 169 |
+| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 136 | 128 |
+| driver | tt, slow, fast | 103 | 80 |
+| slice (sherot_retiming.toml) | tt, slow, fast | 78 | 53 |
+| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 15 | 10 |
 | latch_race | slow | (its deck prints no analysis time) | |
 | logic | once, Icarus | about 1.5 of process CPU | |
 | flow | once, OpenROAD-flow-scripts with 2 cores | 95 to 100 of process CPU | |
 
-Summed over every bench, corner, sample and fault of the run of 21dd153, ngspice's analysis time was 4,947 s.
+Summed over every bench, corner, sample and fault of the run of 3d4281a, ngspice's analysis time was 4,562 s,
+against 4,947 s in the run of 21dd153.
 
-Each small configuration was also run alone with `/usr/bin/time` on this commit's leaves (process CPU of the
-whole `signoff run`, user and system, DRC, LVS and extraction included): sherot_bias 12.5 s, sherot_load 15.0 s,
-sherot_lsb 20.0 s, sherot_retiming 76.2 s and sherot_core 29.5 s.
+The convert deck run alone on an otherwise idle machine took 364, 505 and 388 CPU-seconds at tt, slow and fast
+(`/usr/bin/time` of `signoff sim`, hand runs at commit 2e28326). Each small configuration was run alone with
+`/usr/bin/time` on the leaves of commit 21dd153, before the low cells were redrawn and the slice bench grew to
+three slices (process CPU of the whole `signoff run`, user and system, DRC, LVS and extraction included):
+sherot_bias 12.5 s, sherot_load 15.0 s, sherot_lsb 20.0 s, sherot_retiming 76.2 s and sherot_core 29.5 s. The macro's configuration alone took 541 CPU-seconds and 3 minutes 43 s of wall time at
+commit 866f185 (`/usr/bin/time` of `signoff run`, with other simulations sharing the machine).
 
 ## Running
 
