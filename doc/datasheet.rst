@@ -10,7 +10,7 @@ pseudo-random generator. The three lowest bits drive binary cells of 500, 250 an
 
 .. code-block:: text
 
-   code[8:0], dem_en, rst_n
+   code[8:0], dem_en, dem_acc, rst_n
       |
    sherot_logic: register on the falling edge of clk, rotation encoder, two 7-unit rotators
       | sel_top[6:0]  sel_mid[6:0]  sel_lsb[2:0]
@@ -54,6 +54,9 @@ Pins
    * - dem_en
      - input
      - 1 rotates both rings, 0 holds both rotations at zero
+   * - dem_acc
+     - input
+     - with dem_en high, 1 selects accumulated rotation and 0 LW-DEM
    * - code[8:0]
      - input
      - offset-binary sample, held around the falling edge of clk
@@ -106,22 +109,48 @@ about -256 mV at code 0 to +256 mV at code 511 (one LSB is about 1 mV differenti
 Because the rotation is taken from the code itself, the converter stays a static function of the code. The
 rotation moves the segment errors into higher-order spurs rather than into noise.
 
+A second mode, accumulated rotation, turns each ring by the running sum of the same bits. With dem_en and dem_acc
+high, the middle ring's rotation at sample k is r_mid(k) = (r_mid(k-1) + B2..B0(k)) mod 7 and the top ring's is
+r_top(k) = (r_top(k-1) + B5..B3(k)) mod 7. The sums are cleared by rst_n and held at zero while dem_en or dem_acc
+is low, so the first sample in the mode rotates as LW-DEM does. The selection then depends on the code's
+history, and the mismatch of the units spreads into the noise floor instead of standing as harmonics. The rings,
+the rotators and the analog blocks are the same in every mode, and no pseudo-random generator is used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - dem_en
+     - dem_acc
+     - Mode
+   * - 0
+     - x
+     - rotation held at zero
+   * - 1
+     - 0
+     - LW-DEM, each ring rotated by lower bits of the same code
+   * - 1
+     - 1
+     - accumulated rotation
+
 Timing
 ------
 
-The logic registers code and dem_en on the falling edge of clk and settles its 17 select lines within a few
+The logic registers code, dem_en and dem_acc on the falling edge of clk and settles its 17 select lines within a few
 nanoseconds. The latches are transparent while clk is high, so every switch moves on the rising edge of clk,
 half a period after the code was sampled, and the output settles from that edge. The latches close on the
 falling edge while the register launches the next code, so no select line may move within 0.5 ns of the
 falling edge at the clk pin. The flow's SDC states this as a minimum output delay of -0.5 ns against the
 falling edge, and its maximum output delay requires every select line to settle 5 ns before the rising edge.
 
-rst_n clears the register asynchronously to code 0, which steers every unit to outn. dem_en is registered with
-the code, so a change of rotation mode takes effect on the same rising edge as the code that follows it.
+rst_n clears the register and both rotation sums asynchronously to code 0, which steers every unit to outn.
+dem_en and dem_acc are registered with the code, so a change of rotation mode takes effect on the same rising edge
+as the code that follows it.
 
 The latch race bench drives one latch's data 0.2 ns after the falling edge at the clk pin, at the slow corner
 with the data swinging to 1.32 V, and moves the data earlier in steps until the latch fails. The latch still
-holds data that moves 0.41 ns before the edge (a margin of 610 ps over the 0.2 ns, CI run of commit 3d4281a). The routed logic's earliest
+holds data that moves 0.41 ns before the edge (a margin of 610 ps over the 0.2 ns, CI run of commit 3d4281a).
+The routed logic's earliest
 select line moves 0.59 ns after the falling edge at the clk pin (flow bench, fast Liberty), so the latches keep
 about 0.75 ns of margin at that arrival. Both figures are taken at the pin, so the clock buffer's delay to the
 latches is inside them.
