@@ -5,10 +5,13 @@ on the sg13_lv devices of IHP SG13G2 at 1.2 V. It steers 63.875 uA of cascoded P
 4 kOhm rppd loads, in segments of 3+3+3 bits. The two upper segments use lightweight dynamic element matching
 (LW-DEM): each segment's seven units stand on a ring whose start is rotated modulo 7 by lower bits of the same
 code (B2 to B0 rotate the middle segment, B5 to B3 the top segment), so the converter needs two barrel shifters
-and no pseudo-random generator. The three lowest bits stay binary.
+and no pseudo-random generator. The three lowest bits stay binary. A second mode, accumulated rotation
+(dem_acc high), turns each ring by the running sum modulo 7 of the same bits, so the selection depends on the
+code's history and the units' mismatch spreads into the noise floor. Its cost is idle tones at multiples of fs/7
+for a constant code.
 
 ```
-code[8:0], dem_en, rst_n
+code[8:0], dem_en, dem_acc, rst_n
    |
 sherot_logic: register on the falling edge of clk, rotation encoder, two 7-unit rotators
    | sel_top[6:0]  sel_mid[6:0]  sel_lsb[2:0]
