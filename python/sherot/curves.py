@@ -4,7 +4,8 @@ usage: python3 -m sherot.curves SPEC DOC
 SPEC is the run's spec folder (build/signoff/sherot/spec after `signoff run signoff/sherot.toml`); the PNGs go
 to DOC: transfer.png (transfer error and INL of the linearity bench at each corner), spectrum_tt.png (the model's
 spectrum of the worst die at tt, rotation active and held), sfdr_dies.png (the model's SFDR of every die at each
-corner) and settling_tt.png (the settling bench's steps at tt).
+corner), settling_tt.png (the settling bench's steps at tt) and sfdr_levels.png (the model's worst SFDR of the
+dies against the tone's level in each rotation mode and corner, also printed as a table).
 """
 
 import re
@@ -20,6 +21,9 @@ NOMINAL_LSB = 2 * 4000 * 0.125e-6
 # (rising edge, label, instant of the final value) of each step of the settling bench
 SETTLING_EDGES = [(1500e-9, "0 to 511", 2240e-9), (2250e-9, "511 to 0", 2990e-9),
                   (3000e-9, "0 to 256", 3740e-9), (3750e-9, "256 to 0", 4490e-9)]
+# tone levels in dBFS with the model bench's record suffix, and the rotation modes with its record names
+LEVELS = [(-20, "_m20"), (-6, "_m6"), (-1, "")]
+MODES = {"held": "held", "LW-DEM": "active", "accumulated": "acc"}
 
 
 def transfer(path):
@@ -49,6 +53,22 @@ def die_records(path):
 def die_sfdr(path):
     """SFDR of a die's model records: 193 cycles with rotation active and held."""
     return tuple(spectrum.sfdr(values, units.CYCLES) for values in die_records(path))
+
+
+def level_sfdr(path):
+    """SFDR of a die's 193-cycle records by (mode, level in dBFS)."""
+    found = {}
+    for mode, name in MODES.items():
+        for level, suffix in LEVELS:
+            values = model_bench.read_model_record(path / f"model_{name}{suffix}.txt", units.SAMPLES)[0]
+            found[mode, level] = spectrum.sfdr(values, units.CYCLES)
+    return found
+
+
+def worst_levels(folder, corner):
+    """The worst SFDR over a corner's dies by (mode, level)."""
+    readings = [level_sfdr(path) for _, path in dies(folder, corner)]
+    return {key: min(reading[key] for reading in readings) for key in readings[0]}
 
 
 def save(figure, path, stamp):
@@ -83,6 +103,7 @@ def main(arguments):
         worst = dict(dies(spec / "model", "tt"))[worst_sample]
         active, held = die_records(worst)
         times, steps = record.read_wave(spec / "settling" / "tt" / "steps.txt")
+        levels = {corner: worst_levels(spec / "model", corner) for corner in CORNERS}
     except (record.RecordError, ValueError, KeyError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
@@ -152,6 +173,21 @@ def main(arguments):
     axis.legend(fontsize=8)
     axis.set_title("settling bench at tt, every leaf extracted", fontsize=10)
     save(figure, doc / "settling_tt.png", stamp)
+
+    # worst SFDR against level
+    figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(8, 3.4), sharey=True)
+    print("corner mode " + " ".join(f"{level}dBFS" for level, _ in LEVELS))
+    for axis, corner in zip(axes, CORNERS):
+        for mode in MODES:
+            worst = [levels[corner][mode, level] for level, _ in LEVELS]
+            axis.plot([level for level, _ in LEVELS], worst, "o-", markersize=4, label=mode)
+            print(f"{corner} {mode} " + " ".join(f"{value:.1f}" for value in worst))
+        axis.set_title(corner, fontsize=10)
+        axis.set_xlabel("tone level (dBFS)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel(f"worst SFDR of {len(sfdr['tt'])} dies (dBc)")
+    axes[0].legend(fontsize=8)
+    save(figure, doc / "sfdr_levels.png", stamp)
     return 0
 
 
