@@ -8,6 +8,17 @@ module sherot_logic_bench;
     localparam integer ENTRIES = 2 * CODES;
     localparam integer SHOWN = 8;
 
+    // accumulated rotation stream
+    localparam integer SCRAMBLED = 4096;
+    localparam integer RAMP_HOLD = 4;
+    localparam integer RAMP = RAMP_HOLD * CODES;
+    localparam integer SAMPLES = ENTRIES + SCRAMBLED + RAMP;
+    localparam integer RESETS = 2;
+    localparam integer RESET_PERIODS = 2;
+    localparam integer STEPS = SAMPLES + RESETS * RESET_PERIODS;
+    localparam integer RESET_CHECKS = 4 + RESETS * (RESET_PERIODS + 2);
+    localparam logic [15:0] SEED = 16'hace1;
+
     // output scale of the equal-unit parameter file
     localparam real LOAD_OHM = 4000.0;
     localparam real LSB_AMPERE = 125.0e-9;
@@ -16,6 +27,7 @@ module sherot_logic_bench;
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       dem_en = 1'bx;
+    logic       dem_acc = 1'bx;
     logic [8:0] code = 'x;
     logic [6:0] sel_top;
     logic [6:0] sel_mid;
@@ -29,6 +41,7 @@ module sherot_logic_bench;
         .clk     (clk),
         .rst_n   (rst_n),
         .dem_en  (dem_en),
+        .dem_acc (dem_acc),
         .code    (code),
         .sel_top (sel_top),
         .sel_mid (sel_mid),
@@ -51,15 +64,15 @@ module sherot_logic_bench;
     integer selection_checks = 0;
     integer output_checks = 0;
     integer reset_checks = 0;
-    logic   failed [ENTRIES];
 
-    function automatic logic [8:0] entry_code(input integer entry);
-        return entry % CODES;
-    endfunction
-
-    function automatic logic entry_rotating(input integer entry);
-        return entry < CODES;
-    endfunction
+    // one step a period: a sample, or a period under reset
+    logic [8:0] step_code [STEPS];
+    logic       step_dem [STEPS];
+    logic       step_acc [STEPS];
+    logic       step_reset [STEPS];
+    integer     step_top [STEPS];
+    integer     step_mid [STEPS];
+    logic       failed [STEPS];
 
     // ring rule
     // Unit u follows, at rotation zero, bit 0 for u = 0, bit 1 for u = 1 and 2,
@@ -97,8 +110,14 @@ module sherot_logic_bench;
         return count;
     endfunction
 
-    function automatic string mode_name(input integer entry);
-        return entry_rotating(entry) ? "rotation on" : "rotation off";
+    function automatic string mode_name(input integer step);
+        if (step_reset[step])
+            return "under reset";
+        if (!step_dem[step])
+            return "rotation off";
+        if (!step_acc[step])
+            return "rotation on";
+        return $sformatf("accumulated, rotations %0d and %0d", step_top[step], step_mid[step]);
     endfunction
 
     task automatic report(input string line);
@@ -107,42 +126,178 @@ module sherot_logic_bench;
         shown++;
     endtask
 
-    // selection of one entry, just after its falling edge
-    task automatic check_selection(input integer entry);
-        logic [8:0] value;
-        integer rotation_top;
-        integer rotation_mid;
-        logic [6:0] top_expected;
-        logic [6:0] mid_expected;
-        value = entry_code(entry);
-        rotation_top = entry_rotating(entry) ? value[5:3] : 0;
-        rotation_mid = entry_rotating(entry) ? value[2:0] : 0;
-        top_expected = ring_pattern(value[8:6], rotation_top);
-        mid_expected = ring_pattern(value[5:3], rotation_mid);
-        selection_checks++;
+    // stimulus
+    // Every code rotating, then held, then the accumulated mode on a scrambled
+    // stream whose controls change in windows, and on a slow ramp. A reset
+    // lands in each of the last two while the sums are running.
+    function automatic logic [15:0] scramble(input logic [15:0] state);
+        for (int shift = 0; shift < 9; shift++)
+            state = {state[14:0], state[15] ^ state[13] ^ state[12] ^ state[10]};
+        return state;
+    endfunction
 
-        if (units_on(sel_top) != value[8:6] || sel_top !== top_expected) begin
-            failed[entry] = 1'b1;
-            report($sformatf("code %0d, %0s: sel_top %b, expected %b", value, mode_name(entry), sel_top, top_expected));
-        end
-        if (units_on(sel_mid) != value[5:3] || sel_mid !== mid_expected) begin
-            failed[entry] = 1'b1;
-            report($sformatf("code %0d, %0s: sel_mid %b, expected %b", value, mode_name(entry), sel_mid, mid_expected));
-        end
-        if (sel_lsb !== value[2:0]) begin
-            failed[entry] = 1'b1;
-            report($sformatf("code %0d, %0s: sel_lsb %b, expected %b", value, mode_name(entry), sel_lsb, value[2:0]));
+    task automatic add_step(inout integer step, input logic [8:0] value, input logic dem, input logic acc);
+        step_code[step] = value;
+        step_dem[step] = dem;
+        step_acc[step] = acc;
+        step_reset[step] = 1'b0;
+        step++;
+    endtask
+
+    task automatic add_reset(inout integer step);
+        repeat (RESET_PERIODS) begin
+            step_code[step] = '0;
+            step_dem[step] = 1'b0;
+            step_acc[step] = 1'b0;
+            step_reset[step] = 1'b1;
+            step++;
         end
     endtask
 
-    // settled output of one entry, just before the rising edge after the one that took it
-    task automatic check_output(input integer entry);
+    task automatic build_stream;
+        integer step;
+        logic [15:0] state;
+        logic dem;
+        logic acc;
+        step = 0;
+
+        for (int entry = 0; entry < ENTRIES; entry++)
+            add_step(step, entry % CODES, entry < CODES, 1'b0);
+
+        state = SEED;
+        for (int sample = 0; sample < SCRAMBLED; sample++) begin
+            state = scramble(state);
+            if (sample == 2500)
+                add_reset(step);
+            dem = 1'b1;
+            acc = 1'b1;
+            if (sample >= 1000 && sample < 1200)
+                acc = 1'b0;
+            else if (sample >= 2000 && sample < 2200)
+                dem = 1'b0;
+            else if (sample >= 2600 && sample < 3100) begin
+                dem = state[15] | state[11];
+                acc = state[14] | state[10];
+            end
+            add_step(step, state[8:0], dem, acc);
+        end
+
+        for (int sample = 0; sample < RAMP; sample++) begin
+            if (sample == RAMP / 2)
+                add_reset(step);
+            add_step(step, sample / RAMP_HOLD, 1'b1, 1'b1);
+        end
+
+        if (step != STEPS)
+            $fatal(1, "the stream holds %0d steps, expected %0d", step, STEPS);
+    endtask
+
+    // reference rotations
+    // Each ring keeps the plain total of its bits since the mode was entered,
+    // taken modulo 7 only when read. The counts prove that the stream enters
+    // and leaves the mode every way, that the sums part from LW-DEM, and that
+    // each reset lands on running sums.
+    task automatic expect_rotations;
+        integer total_top;
+        integer total_mid;
+        integer previous;
+        integer accumulated;
+        integer apart;
+        integer cleared;
+        integer entered [3];
+        integer left [3];
+        integer state;
+        logic [8:0] value;
+        total_top = 0;
+        total_mid = 0;
+        previous = 0;
+        accumulated = 0;
+        apart = 0;
+        cleared = 0;
+        for (int kind = 0; kind < 3; kind++) begin
+            entered[kind] = 0;
+            left[kind] = 0;
+        end
+
+        // states: 0 rotation off, 1 LW-DEM, 2 under reset, 3 accumulated
+        for (int step = 0; step < STEPS; step++) begin
+            value = step_code[step];
+            if (step_reset[step]) begin
+                state = 2;
+                total_top = 0;
+                total_mid = 0;
+                step_top[step] = 0;
+                step_mid[step] = 0;
+            end else if (step_dem[step] && step_acc[step]) begin
+                state = 3;
+                total_top += value[5:3];
+                total_mid += value[2:0];
+                step_top[step] = total_top % 7;
+                step_mid[step] = total_mid % 7;
+                accumulated++;
+                if (step_top[step] != value[5:3] % 7 || step_mid[step] != value[2:0] % 7)
+                    apart++;
+            end else begin
+                state = step_dem[step];
+                total_top = 0;
+                total_mid = 0;
+                step_top[step] = step_dem[step] ? value[5:3] : 0;
+                step_mid[step] = step_dem[step] ? value[2:0] : 0;
+            end
+            if (step > 0 && state == 3 && previous != 3)
+                entered[previous]++;
+            if (step > 0 && state != 3 && previous == 3) begin
+                left[state]++;
+                if (state == 2 && step_top[step - 1] + step_mid[step - 1] > 0)
+                    cleared++;
+            end
+            previous = state;
+        end
+
+        $display("stream: %0d samples in the accumulated mode, %0d of them apart from LW-DEM", accumulated, apart);
+        $display("stream: mode entered from off %0d, LW-DEM %0d and reset %0d times", entered[0], entered[1], entered[2]);
+        $display("stream: mode left to off %0d, LW-DEM %0d and reset %0d times, %0d resets on sums not zero",
+                 left[0], left[1], left[2], cleared);
+        if (accumulated == 0 || apart == 0 || entered[0] == 0 || entered[1] == 0 || entered[2] == 0
+                || left[0] == 0 || left[1] == 0 || left[2] != RESETS || cleared != RESETS)
+            $fatal(1, "the stream misses a way into or out of the accumulated mode");
+    endtask
+
+    // selection of one sample, just after its falling edge
+    task automatic check_selection(input integer step);
+        logic [8:0] value;
+        logic [6:0] top_expected;
+        logic [6:0] mid_expected;
+        value = step_code[step];
+        top_expected = ring_pattern(value[8:6], step_top[step]);
+        mid_expected = ring_pattern(value[5:3], step_mid[step]);
+        selection_checks++;
+
+        if (units_on(sel_top) != value[8:6] || sel_top !== top_expected) begin
+            failed[step] = 1'b1;
+            report($sformatf("step %0d, code %0d, %0s: sel_top %b, expected %b", step, value, mode_name(step), sel_top, top_expected));
+        end
+        if (units_on(sel_mid) != value[5:3] || sel_mid !== mid_expected) begin
+            failed[step] = 1'b1;
+            report($sformatf("step %0d, code %0d, %0s: sel_mid %b, expected %b", step, value, mode_name(step), sel_mid, mid_expected));
+        end
+        if (sel_lsb !== value[2:0]) begin
+            failed[step] = 1'b1;
+            report($sformatf("step %0d, code %0d, %0s: sel_lsb %b, expected %b", step, value, mode_name(step), sel_lsb, value[2:0]));
+        end
+    endtask
+
+    // settled output of one step, just before the rising edge after the one that took it
+    // A period under reset must read code 0.
+    task automatic check_output(input integer step);
         real level;
+        integer expected;
+        expected = step_reset[step] ? 0 : step_code[step];
         level = (vout / (LOAD_OHM * LSB_AMPERE) + 511.0) / 2.0;
         output_checks++;
-        if (!(level >= entry_code(entry) - TOLERANCE_LSB && level <= entry_code(entry) + TOLERANCE_LSB)) begin
-            failed[entry] = 1'b1;
-            report($sformatf("code %0d, %0s: output reads code %.6f", entry_code(entry), mode_name(entry), level));
+        if (!(level >= expected - TOLERANCE_LSB && level <= expected + TOLERANCE_LSB)) begin
+            failed[step] = 1'b1;
+            report($sformatf("step %0d, code %0d, %0s: output reads code %.6f", step, expected, mode_name(step), level));
         end
     endtask
 
@@ -160,14 +315,33 @@ module sherot_logic_bench;
         end
     endtask
 
-    task automatic apply(input integer entry);
-        code = entry_code(entry);
-        dem_en = entry_rotating(entry);
+    // A reset in the stream holds every input at x, and the step after it
+    // releases rst_n half a period before its own falling edge.
+    task automatic apply(input integer step);
+        if (step_reset[step]) begin
+            if (rst_n) begin
+                rst_n = 1'b0;
+                code = 'x;
+                dem_en = 1'bx;
+                dem_acc = 1'bx;
+                #1 check_reset($sformatf("step %0d, reset asserted in the stream", step));
+            end
+        end else begin
+            if (!rst_n) begin
+                rst_n = 1'b1;
+                #1 check_reset($sformatf("step %0d, reset released in the stream", step));
+            end
+            code = step_code[step];
+            dem_en = step_dem[step];
+            dem_acc = step_acc[step];
+        end
     endtask
 
     initial begin : run
-        for (int entry = 0; entry < ENTRIES; entry++)
-            failed[entry] = 1'b0;
+        build_stream();
+        expect_rotations();
+        for (int step = 0; step < STEPS; step++)
+            failed[step] = 1'b0;
 
         // The register takes x on its first falling edge. Seeing it proves
         // that the unknown count can see an unknown output at all.
@@ -189,25 +363,29 @@ module sherot_logic_bench;
         #1 check_reset("reset released");
         apply(0);
 
-        // every code, rotating and held
-        for (int entry = 0; entry <= ENTRIES; entry++) begin
+        // every step, one a period
+        for (int step = 0; step <= STEPS; step++) begin
             @(negedge clk);
             #1;
-            if (entry < ENTRIES)
-                check_selection(entry);
+            if (step < STEPS) begin
+                if (step_reset[step])
+                    check_reset($sformatf("step %0d, reset held over a falling edge in the stream", step));
+                else
+                    check_selection(step);
+            end
             #(HALF_NS - 2.0);
-            if (entry >= 1)
-                check_output(entry - 1);
+            if (step >= 1)
+                check_output(step - 1);
             #3;
-            if (entry + 1 < ENTRIES)
-                apply(entry + 1);
+            if (step + 1 < STEPS)
+                apply(step + 1);
         end
 
-        if (selection_checks != ENTRIES || output_checks != ENTRIES || reset_checks != 4)
+        if (selection_checks != SAMPLES || output_checks != STEPS || reset_checks != RESET_CHECKS)
             $fatal(1, "checks run: %0d selections, %0d outputs, %0d under reset",
                    selection_checks, output_checks, reset_checks);
-        for (int entry = 0; entry < ENTRIES; entry++)
-            if (failed[entry])
+        for (int step = 0; step < STEPS; step++)
+            if (failed[step])
                 failures++;
         if (shown > SHOWN)
             $display("fail: %0d more not shown", shown - SHOWN);
