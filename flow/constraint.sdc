@@ -3,7 +3,7 @@ current_design sherot_logic
 create_clock -name clk -period 250 [get_ports clk]
 
 # inputs move between 25 ns after one falling edge and 25 ns before the next
-set inputs [get_ports {code[*] dem_en rst_n}]
+set inputs [get_ports {code[*] dem_en dem_acc rst_n}]
 set_input_delay -clock clk -clock_fall -max 225 $inputs
 set_input_delay -clock clk -clock_fall -min 25 $inputs
 set_input_transition 1.0 $inputs

@@ -91,7 +91,7 @@ def test_activity_script_sets_every_code_bit_and_holds_the_controls_high():
     lines = flow.activity_tcl([0, 511]).splitlines()
     assert lines[0] == "set_power_activity -input_ports {code[0]} -activity 1.000000 -duty 0.500000 -clock clk"
     assert len(lines) == 10 and all(f"{{code[{bit}]}}" in lines[bit] for bit in range(9))
-    assert lines[9] == "set_power_activity -input_ports {dem_en rst_n} -activity 0 -duty 1"
+    assert lines[9] == "set_power_activity -input_ports {dem_en dem_acc rst_n} -activity 0 -duty 1"
 
 
 def test_the_worst_corner_is_taken_in_either_order():

@@ -92,10 +92,11 @@ def code_activity(codes, bits=CODE_BITS):
 def activity_tcl(codes):
     # One sample a clock period, so a bit's transitions per sample are its activity against clk. The tone of
     # 193 cycles in 4096 samples repeats exactly, so the wrap from the last sample to the first counts too.
-    # dem_en and rst_n stay high, and clk takes its own activity from the SDC.
+    # dem_en, dem_acc and rst_n stay high, so the power is that of the accumulated mode, and clk takes its own
+    # activity from the SDC.
     lines = [f"set_power_activity -input_ports {{code[{bit}]}} -activity {toggles:.6f} -duty {duty:.6f} -clock clk"
              for bit, (toggles, duty) in enumerate(code_activity(codes))]
-    lines.append("set_power_activity -input_ports {dem_en rst_n} -activity 0 -duty 1")
+    lines.append("set_power_activity -input_ports {dem_en dem_acc rst_n} -activity 0 -duty 1")
     return "\n".join(lines) + "\n"
 
 
