@@ -70,6 +70,9 @@ pictures: doc/sherot_core.png doc/sherot_leaves.png doc/sherot_macro.png
 bench/convert_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus > $@
 
+bench/convert_acc_codes.inc: python/sherot/stimulus.py
+	$(PYTHON) -m sherot.stimulus convert_acc > $@
+
 bench/linearity_codes.inc: python/sherot/staircase.py
 	$(PYTHON) -m sherot.staircase > $@
 

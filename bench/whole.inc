@@ -22,7 +22,7 @@ vreset reset_source 0 pwl(0 0 60n 0 61n {vddd})
 rreset reset_source rst_n 50
 vdem dem_source 0 {vddd}
 rdem dem_source dem_en 50
-* accumulated rotation off
+* accumulated rotation, off unless a deck alters vacc
 vacc acc_source 0 0
 racc acc_source dem_acc 50
 

@@ -131,3 +131,17 @@ def test_held_wave_with_falling_time_fails(tmp_path):
     path = write(tmp_path / "wave.txt", [(0, 0.1), (2e-9, 0.2), (1e-9, 0.3)])
     with pytest.raises(record.RecordError, match="rising time point"):
         record.read_wave(path)
+
+
+def test_fit_acc_reads_the_64_sample_record(tmp_path, capsys):
+    codes = np.array(stimulus.bench_codes("convert_acc"), float)
+    values = 0.02 + LSB_VOLTS * codes
+    values[9] += 0.5 * LSB_VOLTS
+    assert measure.main(["fit_acc", str(sine_record(tmp_path, values))]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(0.5, abs=0.02)
+
+
+def test_fit_acc_refuses_the_128_sample_record(tmp_path):
+    values = LSB_VOLTS * np.array(stimulus.coded_sine(), float)
+    with pytest.raises(record.RecordError, match="128 rows, expected 64"):
+        measure.fitted_error_acc(sine_record(tmp_path, values))

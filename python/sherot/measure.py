@@ -1,7 +1,8 @@
 """Figures of the bench records.
 
-usage: python3 -m sherot.measure fit|inl|held RECORD
+usage: python3 -m sherot.measure fit|fit_acc|inl|held RECORD
 fit: RECORD holds the 128 settled samples of the coded sine (time, v(outp) - v(outn)); prints max_error_lsb.
+fit_acc: the same for the 64 settled samples of the convert_acc bench.
 inl: RECORD holds the outputs of all 512 codes, each once, in any order (code, v(outp) - v(outn)); prints inl_lsb.
 held: RECORD is the linearity bench's waveform (time, v(outp) - v(outn)), sampled at the close of each code's
 hold (sherot.staircase); prints inl_lsb.
@@ -14,8 +15,8 @@ from . import linearity, record, staircase, stimulus
 CODES = stimulus.FULL_CODE + 1
 
 
-def fitted_error(path):
-    codes = stimulus.coded_sine()
+def fitted_error(path, bench="convert"):
+    codes = stimulus.bench_codes(bench)
     table = record.read_columns(path, len(codes))
     return abs(linearity.worst(linearity.line_errors(codes, [value for _, value in table])))
 
@@ -47,7 +48,16 @@ def held_inl(path):
     return worst_inl(held_outputs(path))
 
 
-FIGURES = {"fit": ("max_error_lsb", fitted_error), "inl": ("inl_lsb", inl), "held": ("inl_lsb", held_inl)}
+def fitted_error_acc(path):
+    return fitted_error(path, "convert_acc")
+
+
+FIGURES = {
+    "fit": ("max_error_lsb", fitted_error),
+    "fit_acc": ("max_error_lsb", fitted_error_acc),
+    "inl": ("inl_lsb", inl),
+    "held": ("inl_lsb", held_inl),
+}
 
 
 def main(arguments):
