@@ -332,8 +332,10 @@ so that its nets keep their names after extraction.
 | latch_race | one latch with 16 more as clock load and a driver as its load; data to 1.32 V through 2 kOhm with 0.2 ns edges, rising after one falling clock edge and falling after the next, its delay stepped down from 0.6 ns in 100, 20 and 5 ps to the first miss | margin_ps (0.2 ns less the earliest delay still held) |
 | model | command, for each die: the bias, core, low cells and loads on transistors in one transient of 150 ns holds (every unit alone on outp, all on outn, 32 codes of the tone in climbing order, all on outp, and a full-scale step with 0.2 ns gate edges), gates from bench sources through 2 kOhm; then the model's sample bench in Verilator with rtl/sherot_logic.sv over 4096 samples of the 193-cycle tone with rotation active and held, and of the 1361-cycle tone | sfdr_dbc, sfdr_held_dbc, sfdr_1361_dbc, dem_gain_db, dem_gain_hit, static_error_lsb, the model's parameters, and the array's figures finger_var, gain_error_pct, static_sfdr_dbc, static_sfdr_held_dbc and static_dem_gain_db (python/sherot/model_bench.py) |
 | agreement | command at tt: the model bench's blocks of the die, then the convert deck on the same netlist, and the model on the convert codes | rms_error_lsb, worst_error_lsb over the 128 settled samples, in the die's own differential LSB (python/sherot/agreement.py) |
-| flow | rtl/sherot_logic.sv through the kit's stock OpenROAD-flow-scripts flow (flow/config.mk, flow/constraint.sdc) in build/flow, run once for all corners. OpenSTA times the routed design with its extracted parasitics at the slow and the fast Liberty, each alone, under the SDC's 5% derate. It reports the power at the typical Liberty, with each code bit's toggle rate and duty taken from the full-scale tone of 193 cycles in 4096 samples, and dem_en and rst_n high | drc_violations, setup_slack_ns, hold_slack_ns and earliest_output_ns (worst of both corners, with each corner's own beside it), power_uw (python/sherot/flow.py, which fails where an output moves under 0.5 ns after the falling edge) |
-| logic (Icarus) | reset with unknown code and dem_en, then every code 0 to 511 with rotation active and again with it held, one code a period | failures (codes whose selection or settled model output is wrong, and reset checks whose selection is not all zero), reset_unknowns (unknown output bits under and just after reset) |
+| flow | rtl/sherot_logic.sv through the kit's stock OpenROAD-flow-scripts flow (flow/config.mk, flow/constraint.sdc) in build/flow, run once for all corners. OpenSTA times the routed design with its extracted parasitics at the slow and the fast Liberty, each alone, under the SDC's 5% derate. It reports the power at the typical Liberty, with each code bit's toggle rate and duty taken from the full-scale tone of 193 cycles in 4096 samples, and dem_en, dem_acc and rst_n high (the accumulated mode) | drc_violations, setup_slack_ns, hold_slack_ns and earliest_output_ns (worst of both corners, with each corner's own beside it), power_uw (python/sherot/flow.py, which fails where an output moves under 0.5 ns after the falling edge) |
+| logic (Icarus) | reset with unknown code, dem_en and dem_acc; every code 0 to 511 with rotation active and again held; then in the accumulated mode 4096 LFSR codes with dem_acc and dem_en toggled and a reset in the stream, and a ramp 0 to 511 of four samples a code with a reset in its middle; one sample a period | failures (samples whose selection or settled model output is wrong, periods under reset whose output is not code 0, and reset checks whose selection is not all zero), reset_unknowns (unknown output bits under and just after every reset) |
+| convert_acc | 64 samples of round(255.5 + 255.5 sin(2 pi 7 k / 64)) at tt with the accumulated rotation on (the deck raises vacc of whole.inc to vddd before the run, behind its 50 Ohm), each sample read 240 ns after the rising edge that applies it, with the convert deck's charge tolerance, breakpoints and time steps | max_error_lsb (post script python/sherot/measure.py fit_acc) |
+| noise | the bias from the bench reference, the core, the low cells and the loads with the 1 pF next stage, switch gates on DC sources; operating points at codes 0 and 511, then .noise on v(outp, outn) from 1 kHz to 2 MHz at code 511 and at code 256 (top units 0 to 3 to outp), and at 100 kHz alone | lsb_mv, quantisation_uv (LSB / sqrt(12)), density_nv (code 256, 100 kHz), noise_uv and noise_full_uv (codes 256 and 511, 1 kHz to 2 MHz), noise_to_quantisation_db, and each group's share of the noise power at both codes (post script python/sherot/noise.py, which fails where the loads make no noise or the devices miss the total by over 1%) |
 | core (sherot_core.toml) | the core alone with its gates from bench sources through 1 kOhm, the bias and load around it, all units to outp then to outn, as operating points | core_ua |
 | bias (sherot_bias.toml) | the drawn bias from the bench reference, and one schematic finger on vbp and vbpc with its drain held at 0.6 V, over 3 us | finger_ua, the finger's current averaged over the last microsecond |
 | lsb (sherot_lsb.toml) | the bias on its schematic, the drawn low cells with outp and outn held at 0.15 V, and a schematic finger with its own switch into 0.15 V; every cell to outn, then each cell to outp in turn, 2 us each | lsb_error_lsb, the largest error of the three cells against the finger's current over 8, 4 and 2 |
@@ -344,17 +346,26 @@ so that its nets keep their names after extraction.
 The logic bench, bench/sherot_logic_bench.sv, is a self-checking SystemVerilog testbench that signoff runs
 through Icarus (`iverilog -g2012`, `vvp -n`). It drives rtl/sherot_logic.sv and feeds its selection to the
 real-number model, which reads tests/cases/logic_equal_units.txt: equal units, loads of 4 kOhm, an output
-resistance of 1e15 Ohm, a time constant of 2 ns and a delay of 1 ns. Just after each falling edge it checks the
-count of units in each segment and the whole seven-unit pattern of both rings against the rotation rule, which
-it computes on its own. Just before the second rising edge after the register took the code, it checks that
-(vout / (4000 x 125 nA) + 511) / 2 equals the code within 1e-3 LSB. The reset test holds code and dem_en at x,
-counts unknown output bits on a named 17-bit vector (Icarus's `$isunknown` is unreliable on a concatenation),
-and stops with an error if the outputs are not unknown before reset, since the count could then see nothing.
-A missing or short parameter file, or a check that did not run its full count, ends the run with `$fatal` and
-no figure.
+resistance of 1e15 Ohm, a time constant of 2 ns and a delay of 1 ns. One sample is applied each period. Every
+code 0 to 511 is applied with rotation active and again with it held, both with dem_acc low. The bench then
+applies 4096 codes of a 16-bit LFSR (seed 0xace1, nine shifts a sample) and a ramp from 0 to 511 of four samples
+a code, both in the accumulated mode. In the scrambled stream dem_acc is low for 200 samples and dem_en for
+another 200, and both follow LFSR bits for 500 more. A reset of two periods, with code, dem_en and dem_acc at x,
+is asserted once in the scrambled stream and once in the middle of the ramp, each while the sums are not zero.
+The bench computes every rotation on its own: LW-DEM's bits, zero, or in the mode each ring's plain total of its
+bits since the mode was entered, taken modulo 7. It stops with `$fatal` if the stream does not enter the mode
+from rotation off, from LW-DEM and from reset, and leave it to each of them. Just after each falling edge it
+checks the count of units in each segment and the whole seven-unit pattern of both rings. Just before the second
+rising edge after the register took the code, it checks that (vout / (4000 x 125 nA) + 511) / 2 equals the code
+within 1e-3 LSB, or code 0 for a period under reset. Unknown output bits are counted on a named 17-bit vector
+(Icarus's `$isunknown` is unreliable on a concatenation) under, over each falling edge of, and just after every
+reset. The run stops with an error if the outputs are not unknown before the first reset, since the count could
+then see nothing. A missing or short parameter file, or a check short of its count (7168 selections, 7172
+outputs, 12 reset checks), ends the run with `$fatal` and no figure.
 
 The stimulus of the convert bench, bench/convert_codes.inc, is generated by `make bench/convert_codes.inc`
-(python/sherot/stimulus.py) and committed; so is the linearity bench's, bench/linearity_codes.inc, by
+(python/sherot/stimulus.py) and committed; so is the convert_acc bench's, bench/convert_acc_codes.inc, by
+`make bench/convert_acc_codes.inc`, and the linearity bench's, bench/linearity_codes.inc, by
 `make bench/linearity_codes.inc` (python/sherot/staircase.py).
 
 The plan gives the linearity bench as operating points. Solved as a DC sweep, the driver's regenerative
