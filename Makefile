@@ -25,9 +25,10 @@ $(LOGIC_LIB): $(RTL)
 
 model: $(MODEL)
 
-# the model bench runs this binary three times for each die
+# the model bench runs this binary twelve times for each die
 $(MODEL): $(MODEL_SOURCES)
 	rm -rf build/model
+	mkdir -p build/model
 	verilator --binary --timing -O3 -Wno-fatal -Wno-ZERODLY --top-module sherot_model_bench \
 		--Mdir build/model $(MODEL_SOURCES) > /dev/null
 

@@ -96,10 +96,11 @@ module sherot_model_bench;
         repeat (2) @(posedge clk);
         #1 rst_n = 1'b1;
 
-        // The record's last code runs first, so the record is periodic. A code
-        // applied after rising edge e is launched on the next falling edge and
-        // reaches the output on rising edge e + 1, so the period that ends on
-        // rising edge e + 2 holds it.
+        // The record's last code runs first, so the record is periodic (with
+        // accumulated rotation only its codes are, since the sums start at
+        // zero). A code applied after rising edge e is launched on the next
+        // falling edge and reaches the output on rising edge e + 1, so the
+        // period that ends on rising edge e + 2 holds it.
         for (int edge_number = 0; edge_number < samples + 3; edge_number++) begin
             @(posedge clk);
             area += last_value * ($realtime - last_time);

@@ -47,6 +47,14 @@ def test_tone_codes():
     assert min(codes) == 28 and max(codes) == 483
 
 
+def test_a_level_in_dbfs_sets_the_tone_amplitude():
+    assert units.level_amplitude(0) == 255.5
+    assert units.level_amplitude(-20) == pytest.approx(25.55)
+    assert units.level_amplitude(-1) == units.AMPLITUDE
+    codes = units.tone_codes(amplitude=units.level_amplitude(-6))
+    assert min(codes) == 127 and max(codes) == 384
+
+
 def test_equal_units_read_the_quantizer_alone():
     values = units.figures(dict(units.NOMINAL))
     ideal = spectrum.sfdr(units.tone_codes(), units.CYCLES)

@@ -105,3 +105,84 @@ def test_misnumbered_record_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(record.RecordError, match="row 5 is numbered 5, expected 4"):
         spectrum.read_record(path, 16)
+
+
+FULL_SCALE = 0.2555
+IDLE_SETTLE = 7
+IDLE_HOLD = 7
+
+
+def idle_record(codes, planted=None, hold=IDLE_HOLD):
+    """Each code's level in volts, a kick in every settling span, and tones (code: (dBFS, m)) in the held spans."""
+    planted = planted or {}
+    values = []
+    for code in codes:
+        span = np.full(IDLE_SETTLE + hold, code * 1e-3)
+        span[0] += 0.1
+        if code in planted:
+            dbfs, multiple = planted[code]
+            sample = len(values) + np.arange(IDLE_SETTLE + hold)
+            span += FULL_SCALE * 10 ** (dbfs / 20) * np.cos(2 * np.pi * multiple * sample / 7 + 0.4)
+        values += list(span)
+    return np.array(values)
+
+
+def test_a_planted_tone_at_fs_over_7_reads_its_dbfs_and_code():
+    codes = list(range(512))
+    values = idle_record(codes, {219: (-52.0, 1)})
+    dbfs, code, multiple = spectrum.idle_tone(values, codes, IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)
+    assert dbfs == pytest.approx(-52.0, abs=0.01)
+    assert (code, multiple) == (219, 1)
+
+
+def test_tones_at_2_and_3_fs_over_7_read_over_one_or_two_turns():
+    codes = list(range(64))
+    for hold in (7, 14):
+        values = idle_record(codes, {5: (-47.5, 3), 40: (-58.0, 2)}, hold=hold)
+        assert spectrum.idle_tone(values, codes, IDLE_SETTLE, hold, FULL_SCALE) == (
+            pytest.approx(-47.5, abs=0.01), 5, 3)
+        tones = spectrum.held_tones(values, IDLE_SETTLE, hold)
+        assert tones.shape == (64, 3)
+        assert 20 * np.log10(tones[40, 1] / FULL_SCALE) == pytest.approx(-58.0, abs=0.01)
+
+
+def test_steady_codes_with_kicks_in_their_settling_spans_have_no_idle_tone():
+    codes = list(range(512))
+    dbfs, _, _ = spectrum.idle_tone(idle_record(codes), codes, IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)
+    assert dbfs < -200
+
+
+def test_the_largest_of_unequal_tones_wins_in_either_order():
+    planted = {10: (-55.0, 1), 300: (-53.0, 2), 511: (-60.0, 3)}
+    for codes in (list(range(512)), list(range(511, -1, -1))):
+        values = idle_record(codes, planted)
+        assert spectrum.idle_tone(values, codes, IDLE_SETTLE, IDLE_HOLD, FULL_SCALE) == (
+            pytest.approx(-53.0, abs=0.01), 300, 2)
+
+
+def test_a_tie_goes_to_the_lowest_code_in_either_order():
+    tone = np.concatenate([np.zeros(IDLE_SETTLE), 0.01 * np.cos(2 * np.pi * np.arange(IDLE_HOLD) / 7)])
+    quiet = np.zeros(IDLE_SETTLE + IDLE_HOLD)
+    values = np.concatenate([quiet, tone, tone])
+    assert spectrum.idle_tone(values, [3, 9, 17], IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)[1:] == (9, 1)
+    assert spectrum.idle_tone(values, [3, 17, 9], IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)[1:] == (9, 1)
+
+
+def test_an_idle_record_not_in_whole_spans_or_badly_named_is_refused():
+    codes = list(range(8))
+    values = idle_record(codes, {2: (-50.0, 1)})
+    with pytest.raises(ValueError, match="whole spans"):
+        spectrum.idle_tone(values[:-1], codes, IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)
+    with pytest.raises(ValueError, match="multiple of 7"):
+        spectrum.held_tones(values, 8, 6)
+    with pytest.raises(ValueError, match="multiple of 7"):
+        spectrum.held_tones(values, 14, 0)
+    with pytest.raises(ValueError, match="8 codes named for 7 spans"):
+        spectrum.idle_tone(values[:-14], codes, IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)
+    with pytest.raises(ValueError, match="twice"):
+        spectrum.idle_tone(values, [0, 1, 2, 3, 4, 5, 6, 6], IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)
+    with pytest.raises(ValueError, match="not positive"):
+        spectrum.idle_tone(values, codes, IDLE_SETTLE, IDLE_HOLD, 0.0)
+    values[30] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        spectrum.idle_tone(values, codes, IDLE_SETTLE, IDLE_HOLD, FULL_SCALE)

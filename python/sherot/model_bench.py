@@ -6,8 +6,10 @@ SIGNOFF_DIR set. MODEL is the model's sample bench built by `make model`.
 
 The blocks run in one transient of 150 ns holds (holds() below) that read every unit alone, both loads, the
 output resistance, 32 codes of the tone, each held until settled, and a full-scale step. The model then runs over 4096
-samples of the 193-cycle tone with rotation active and held, and of the 1361-cycle tone with rotation active.
-Every LSB is the die's own differential LSB, (V(511) - V(0)) / 511.
+samples of the -1 dBFS tones of 193 and 1361 cycles with LW-DEM and with accumulated rotation, of the 193-cycle
+tone with rotation held, and of the 193-cycle tone at -6 and -20 dBFS in all three modes. One more record holds
+every code with accumulated rotation, for the tones at multiples of fs/7. Every LSB is the die's own differential
+LSB, (V(511) - V(0)) / 511.
 """
 
 import math
@@ -29,8 +31,36 @@ SETTLING_WINDOW = 15e-9
 SETTLING_POINTS = 1e-9
 NOMINAL_WEIGHT = {name: current / 0.125e-6 for name, current in units.NOMINAL.items()}
 FULL_CODE = 511
-TONES = [("active", units.CYCLES, 1), ("held", units.CYCLES, 0), ("active_1361", 1361, 1)]
 DEM_GAIN_DB = 6.0
+
+# (dem_en, dem_acc) of each rotation mode
+MODES = {"held": (0, 0), "active": (1, 0), "acc": (1, 1)}
+LEVELS_DBFS = [-6, -20]
+# (record, mode, cycles, level in dBFS)
+TONES = [("active", "active", units.CYCLES, -1), ("held", "held", units.CYCLES, -1),
+         ("active_1361", "active", 1361, -1), ("acc", "acc", units.CYCLES, -1), ("acc_1361", "acc", 1361, -1)]
+TONES += [(f"{mode}_m{-level}", mode, units.CYCLES, level) for level in LEVELS_DBFS for mode in MODES]
+
+# Each code is held for one settling turn of both rings and one turn that is read. The model settles within a
+# sample, so the second turn already repeats exactly.
+IDLE_SETTLE = 7
+IDLE_HOLD = 7
+IDLE_CODES = list(range(FULL_CODE + 1))
+
+
+def idle_codes():
+    """Every code, each held for IDLE_SETTLE + IDLE_HOLD samples, in climbing order."""
+    return [code for code in IDLE_CODES for _ in range(IDLE_SETTLE + IDLE_HOLD)]
+
+
+def tone_records(program, folder):
+    """Every model record of the die in `folder`, by name: the tones of TONES and the idle record."""
+    records = {}
+    for name, mode, cycles, level in TONES:
+        codes = units.tone_codes(cycles=cycles, amplitude=units.level_amplitude(level))
+        records[name] = run_model(program, folder, name, codes, *MODES[mode])
+    records["idle"] = run_model(program, folder, "idle", idle_codes(), *MODES["acc"])
+    return records
 
 
 def code_units(code):
@@ -270,12 +300,27 @@ def figures(model, by_name, records):
               for sample in STATIC_SAMPLES]
     active = spectrum.sfdr(average, units.CYCLES)
     held = spectrum.sfdr(records["held"][0], units.CYCLES)
+    accumulated = spectrum.sfdr(records["acc"][0], units.CYCLES)
+    idle_dbfs, idle_code, idle_multiple = spectrum.idle_tone(records["idle"][0], IDLE_CODES, IDLE_SETTLE, IDLE_HOLD,
+                                                             (FULL_CODE / 2) * lsb)
     values = {
         "sfdr_dbc": active,
         "sfdr_held_dbc": held,
         "sfdr_1361_dbc": spectrum.sfdr(records["active_1361"][0], 1361),
         "dem_gain_db": active - held,
         "dem_gain_hit": 1 if active - held >= DEM_GAIN_DB else 0,
+        "sfdr_acc_dbc": accumulated,
+        "sfdr_acc_1361_dbc": spectrum.sfdr(records["acc_1361"][0], 1361),
+        "acc_gain_db": accumulated - held,
+        "acc_gain_hit": 1 if accumulated - held >= DEM_GAIN_DB else 0,
+    }
+    for level in LEVELS_DBFS:
+        for mode, label in (("held", "held_"), ("active", ""), ("acc", "acc_")):
+            values[f"sfdr_{label}m{-level}_dbc"] = spectrum.sfdr(records[f"{mode}_m{-level}"][0], units.CYCLES)
+    values.update({
+        "idle_tone_dbfs": idle_dbfs,
+        "idle_tone_code": idle_code,
+        "idle_tone_multiple": idle_multiple,
         "static_error_lsb": max(errors),
         "lsb_mv": lsb * 1e3,
         "load_p_ohm": model["load_p"],
@@ -283,7 +328,7 @@ def figures(model, by_name, records):
         "output_resistance_mohm": model["output_resistance"] / 1e6,
         "time_constant_ns": model["time_constant_ns"],
         "delay_ns": model["delay_ns"],
-    }
+    })
     array = units.figures(model["currents"])
     values.update({
         "finger_var": array["finger_var"],
@@ -295,7 +340,8 @@ def figures(model, by_name, records):
     return values
 
 
-FORMATS = {"finger_var": "{:.4e}", "gain_error_pct": "{:.4f}", "dem_gain_hit": "{:d}", "static_error_lsb": "{:.4f}",
+FORMATS = {"finger_var": "{:.4e}", "gain_error_pct": "{:.4f}", "dem_gain_hit": "{:d}", "acc_gain_hit": "{:d}",
+           "idle_tone_code": "{:d}", "idle_tone_multiple": "{:d}", "static_error_lsb": "{:.4f}",
            "lsb_mv": "{:.5f}", "load_p_ohm": "{:.2f}", "load_n_ohm": "{:.2f}", "output_resistance_mohm": "{:.2f}",
            "time_constant_ns": "{:.3f}", "delay_ns": "{:.3f}"}
 
@@ -304,8 +350,7 @@ def main(arguments):
     program, header, netlist, folder = setting(arguments, __doc__.strip().split("\n")[2])
     try:
         model, by_name = run_blocks(header, netlist, folder)
-        records = {name: run_model(program, folder, name, units.tone_codes(cycles=cycles), dem_en)
-                   for name, cycles, dem_en in TONES}
+        records = tone_records(program, folder)
         values = figures(model, by_name, records)
     except (record.RecordError, ValueError, RuntimeError) as failure:
         print(f"error: {failure}", file=sys.stderr)

@@ -1,4 +1,4 @@
-"""Spurious-free dynamic range of coherent records, and the worst of a set of seeds.
+"""Spurious-free dynamic range of coherent records, the worst of a set of seeds, and the tones of held codes.
 
 usage: python3 -m sherot.spectrum RECORD SAMPLES TONE_BIN
 RECORD holds SAMPLES rows (sample number, value) of a coherently sampled tone; prints sfdr_dbc.
@@ -45,6 +45,44 @@ def worst(by_seed):
     if any(math.isnan(value) for _, value in pairs):
         raise ValueError("a seed's SFDR is not a number")
     return min(pairs, key=lambda pair: (pair[1], pair[0]))
+
+
+def held_tones(values, settle, hold, divisor=7):
+    """Peak amplitude of the tones at m fs / divisor (m = 1 to divisor // 2) of every code of a record that holds
+    each code for settle + hold samples, one row a code. The settling span is left out, and `hold`, a multiple
+    of `divisor`, makes each code's span coherent at those tones."""
+    values = np.asarray(values, float)
+    span = settle + hold
+    if settle < 0 or hold < divisor or hold % divisor:
+        raise ValueError(f"a hold of {hold} samples after {settle} is not a multiple of {divisor} samples")
+    if values.ndim != 1 or values.size == 0 or values.size % span:
+        raise ValueError(f"the record of {values.size} samples is not whole spans of {span}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the record holds a non-finite sample")
+    held = values.reshape(-1, span)[:, settle:]
+    turns = hold // divisor
+    bins = turns * np.arange(1, divisor // 2 + 1)
+    scale = np.where(2 * bins == hold, 1.0, 2.0) / hold
+    return np.abs(np.fft.rfft(held, axis=1)[:, bins]) * scale
+
+
+def idle_tone(values, codes, settle, hold, full_scale, divisor=7):
+    """(dBFS, code, m) of the largest tone at m fs / divisor over the held codes of a record (held_tones), against
+    `full_scale`, the peak amplitude of a full-scale sine in the record's unit. `codes` names the code of each span
+    in the record's order; a tie goes to the lowest code and then the lowest m."""
+    tones = held_tones(values, settle, hold, divisor)
+    codes = list(codes)
+    if len(codes) != len(tones):
+        raise ValueError(f"{len(codes)} codes named for {len(tones)} spans")
+    if len(set(codes)) != len(codes):
+        raise ValueError("a code is held twice")
+    if not full_scale > 0:
+        raise ValueError(f"a full scale of {full_scale:.3g} is not positive")
+    candidates = [(float(amplitude), code, multiple) for code, row in zip(codes, tones)
+                  for multiple, amplitude in enumerate(row, 1)]
+    amplitude, code, multiple = max(candidates, key=lambda item: (item[0], -item[1], -item[2]))
+    dbfs = 20 * math.log10(amplitude / full_scale) if amplitude > 0 else -math.inf
+    return dbfs, code, multiple
 
 
 def read_record(path, samples):

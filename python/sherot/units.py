@@ -12,11 +12,19 @@ NOMINAL = {"lsb0": 0.125e-6, "lsb1": 0.25e-6, "lsb2": 0.5e-6,
 FULL_SCALE = sum(NOMINAL.values())
 SAMPLES = 4096
 CYCLES = 193
-AMPLITUDE = 255.5 * 10 ** (-1 / 20)
+
+
+def level_amplitude(dbfs):
+    """Amplitude in codes of a tone `dbfs` below full scale, whose sine spans 0 to 511 at 0 dBFS."""
+    return 255.5 * 10 ** (dbfs / 20)
+
+
+AMPLITUDE = level_amplitude(-1)
 
 
 def tone_codes(samples=SAMPLES, cycles=CYCLES, amplitude=AMPLITUDE):
-    """Offset-binary codes of the -1 dBFS tone, round(255.5 + A sin(2 pi cycles k / samples)), halves rounded up."""
+    """Offset-binary codes of a tone of amplitude A (-1 dBFS unless given), round(255.5 + A sin(2 pi cycles k /
+    samples)), halves rounded up."""
     return [math.floor(255.5 + amplitude * math.sin(2 * math.pi * cycles * k / samples) + 0.5) for k in range(samples)]
 
 
