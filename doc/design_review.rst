@@ -7,9 +7,9 @@ specification added case 10. A review of the first cut on the schematic, with sh
 each, added cases 11 to 17, and a review of the plan for the model, the array bench and the CI budget added
 cases 18 to 21. A review of the signed-off converter, with short runs at one corner each, added cases 22 to 27,
 a review of the plan for drawing every leaf added cases 28 and 29, and a review of the drawn leaves, with short
-runs at one corner each and a scan of the leaves' wells, labels and edges, added cases 30 to 39. Each case below
+runs at one corner each and a scan of the leaves' wells, labels and edges, added cases 30 to 39. The review of the plan for accumulated rotation's idle tones added case 40. Each case below
 names the failing case, its severity, the fix taken into the plan, and the test or run of the project that covers
-it. Every covering part is built.
+it. Every covering part is built, and the row of case 40 is not met at slow.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +321,14 @@ it. Every covering part is built.
      - low
      - None. They carry no current, and a run without them was not tried.
      - none
+   * - 40
+     - Accumulated rotation turns each ring with a period of 7 samples under a constant code whose middle or low
+       bits are not zero, so the units' mismatch stands as tones at multiples of fs/7. Over every constant code of
+       60 dies the worst read -52.1 dBFS (slow, code 219), where the plan said about -56, and no row saw it,
+       because the transistor benches run without mismatch and the model played only sines.
+     - misleads
+     - The model bench plays one record with the logic in the mode that holds every code for 14 samples, and
+       prints the worst idle tone of each die at every corner. The datasheet states it. On this run's dies the
+       worst reads -49.72 dBFS at slow (die 13, code 219, 3 fs/7), over the row's -50 dBFS, and the row stands
+       open in signoff/pending.
+     - model bench's idle_tone_dbfs, row idle_tone (at most -50 dBFS, every die at every corner)
