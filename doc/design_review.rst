@@ -7,7 +7,7 @@ specification added case 10. A review of the first cut on the schematic, with sh
 each, added cases 11 to 17, and a review of the plan for the model, the array bench and the CI budget added
 cases 18 to 21. A review of the signed-off converter, with short runs at one corner each, added cases 22 to 27,
 a review of the plan for drawing every leaf added cases 28 and 29, and a review of the drawn leaves, with short
-runs at one corner each and a scan of the leaves' wells, labels and edges, added cases 30 to 39. The review of the plan for accumulated rotation's idle tones added case 40. Each case below
+runs at one corner each and a scan of the leaves' wells, labels and edges, added cases 30 to 39. A review of the plan for the work beyond the specification added case 40. Each case below
 names the failing case, its severity, the fix taken into the plan, and the test or run of the project that covers
 it. Every covering part is built, and the row of case 40 is not met at slow.
 
