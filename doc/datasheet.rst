@@ -149,16 +149,15 @@ as the code that follows it.
 
 The latch race bench drives one latch's data 0.2 ns after the falling edge at the clk pin, at the slow corner
 with the data swinging to 1.32 V, and moves the data earlier in steps until the latch fails. The latch still
-holds data that moves 0.41 ns before the edge (a margin of 610 ps over the 0.2 ns, CI run of commit 3d4281a).
-The routed logic's earliest
-select line moves 0.59 ns after the falling edge at the clk pin (flow bench, fast Liberty), so the latches keep
-about 0.75 ns of margin at that arrival. Both figures are taken at the pin, so the clock buffer's delay to the
+holds data that moves 0.41 ns before the edge (a margin of 610 ps over the 0.2 ns, CI run of commit 6829756).
+The routed logic's earliest select line moves 0.61 ns after the falling edge at the clk pin (flow bench, fast
+Liberty), so the latches keep about 0.8 ns of margin at that arrival. Both figures are taken at the pin, so the clock buffer's delay to the
 latches is inside them.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run`` in the .ci/run of commit 3d4281a on a clean clone. The corners
+Every figure below comes from ``signoff run`` in the .ci/run of commit 6829756 on a clean clone. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The
 source column says where a figure comes from. "Extracted" means transistors with the netlist of every analog
 leaf extracted from its drawn layout (capacitance only), and the retiming, channel and analog top on their
@@ -237,15 +236,15 @@ with its own mismatch draw.
      -
      -
      - extracted
-   * - Power of the routed logic, 4 MS/s full-scale sine
+   * - Power of the routed logic, 4 MS/s full-scale sine, accumulated rotation on
      - (total below)
-     - 7.94 uW
+     - 19.38 uW
      -
      -
      - routed block, OpenSTA
    * - Total power
      - at most 200 uW
-     - 94.6 uW
+     - 106.0 uW
      -
      -
      - sum of the two above
@@ -388,9 +387,53 @@ Each drawn leaf is signed off alone on its extracted netlist with rows of its ow
      - extracted clock buffer
 
 The logic meets its own rows. The self-checking bench in Icarus finds no failure over every code with rotation
-active and held, no output is unknown after reset, and the routed block has no routing violation. Its worst
-setup slack is 24.36 ns and its worst hold slack 0.093 ns over the slow and fast Liberty with a 5% derate (the
-hold slack at fast is the flow's hold margin of 0.1 ns less 7.5 ps).
+active and held, over a scrambled stream and a ramp with accumulated rotation, the controls toggled and resets in
+the stream, no output is unknown after any reset, and the routed block has no routing violation. Its worst setup
+slack is 23.85 ns and its worst hold slack 0.107 ns over the slow and fast Liberty with a 5% derate (the hold
+slack at fast is the flow's hold margin of 0.1 ns plus 6.6 ps).
+
+Rows of the accumulated rotation, the project's own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Conversion with accumulated rotation, 64-sample coded sine
+     - at most 1 LSB
+     - 0.029 LSB
+     -
+     -
+     - extracted, mismatch off
+   * - SFDR with accumulated rotation, -1 dBFS, 193 cycles, worst of 20 dies
+     - at least 65 dBc
+     - 68.71 dBc
+     - 67.61 dBc
+     - 69.56 dBc
+     - model
+   * - The same, 1361 cycles
+     - at least 65 dBc
+     - 67.78 dBc
+     - 66.68 dBc
+     - 68.61 dBc
+     - model
+   * - Dies whose accumulated rotation beats held rotation by 6 dB (stretch)
+     - at least 11 of 20
+     - 8 of 20
+     - 8 of 20
+     - 8 of 20
+     - model
+   * - Largest idle tone at a multiple of fs/7 over every constant code, worst of 20 dies
+     - at most -50 dBFS
+     - -50.78 dBFS
+     - -49.72 dBFS (not met)
+     - -51.53 dBFS
+     - model
 
 Spurs and the model
 -------------------
@@ -404,13 +447,13 @@ tone. For each die the model bench first runs the die's blocks on transistors: e
 loads (voltage over current of each), the full-scale current, 32 codes of the tone, each held until settled, and a
 full-scale step. The model then takes each unit's current, both load resistances, one output resistance, and a
 time constant with a delay. The output resistance is set by the full-scale current against the sum of the
-units read alone, and is shared by the units in proportion to their weights. Its median is 15.6 MOhm at tt.
-The median time constant is 4.52, 5.37 and 3.75 ns and the median delay 0.45, 0.41 and 0.47 ns at tt, slow and
+units read alone, and is shared by the units in proportion to their weights. Its median is 15.4 MOhm at tt.
+The median time constant is 4.40, 5.23 and 3.64 ns and the median delay 0.45, 0.41 and 0.48 ns at tt, slow and
 fast. Each spectrum is taken from the model's output averaged from one rising edge to the next, which is the
 held waveform that a reconstruction filter sees.
 
 The delay is counted from the switch gates' edges, so the retiming's own delay from the clock pin (the slice
-delay, 10.1, 12.7 and 9.4 ns at tt, slow and fast) is not in it. A period average is a two-tap filter of the
+delay, 9.2, 11.7 and 8.5 ns at tt, slow and fast) is not in it. A period average is a two-tap filter of the
 static record whose second tap grows with the delay, so the delay moves the 1361-cycle figure and leaves the
 193-cycle one alone. On the ideal quantised record of the 1361-cycle tone, with each corner's median time
 constant, the retiming's delay lowers the SFDR by 0.37, 0.47 and 0.34 dB at tt, slow and fast (from 73.25 to
@@ -425,10 +468,175 @@ after a large step still moved by up to 8 uV over their last 50 ns (under 0.01 L
 blocks at tt.
 
 LW-DEM lifts the worst die's SFDR by 7.4, 7.4 and 7.4 dB at tt, slow and fast over the worst die with rotation
-held, and its median gain over held rotation is 2.9 to 3.4 dB, with 3 dies of 20 gaining 6 dB or more at each
+held, and its median gain over held rotation is 3.0 to 3.3 dB, with 3 dies of 20 gaining 6 dB or more at each
 corner. The dem_gain stretch row, which asks for 11 of 20, is
 not met. Because the rotation is a function of the same code, the converter stays static in the code, and the
 gain stays near the 3 to 5 dB that the design review predicted. The finger mismatch is never raised to chase it.
+
+Rotation modes
+--------------
+
+.. image:: sfdr_levels.png
+
+The model bench plays every die in all three modes on the same block run. The table gives the SFDR of a
+193-cycle tone in 4096 samples at three levels, worst of 20 dies at each corner (model bench, CI run of commit
+6829756, drawn and printed by ``make curves``). A quantiser alone gives 73.4, 68.6 and 48.4 dBc at -1, -6 and
+-20 dBFS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 16 16 16
+
+   * - Level
+     - Mode
+     - tt
+     - slow
+     - fast
+   * - -1 dBFS
+     - rotation held
+     - 56.2 dBc
+     - 55.2 dBc
+     - 56.9 dBc
+   * - -1 dBFS
+     - LW-DEM
+     - 63.6 dBc
+     - 62.6 dBc
+     - 64.3 dBc
+   * - -1 dBFS
+     - accumulated rotation
+     - 68.7 dBc
+     - 67.6 dBc
+     - 69.6 dBc
+   * - -6 dBFS
+     - rotation held
+     - 55.8 dBc
+     - 54.7 dBc
+     - 56.7 dBc
+   * - -6 dBFS
+     - LW-DEM
+     - 51.9 dBc
+     - 50.9 dBc
+     - 52.6 dBc
+   * - -6 dBFS
+     - accumulated rotation
+     - 63.2 dBc
+     - 62.2 dBc
+     - 63.8 dBc
+   * - -20 dBFS
+     - rotation held
+     - 43.2 dBc
+     - 42.1 dBc
+     - 44.1 dBc
+   * - -20 dBFS
+     - LW-DEM
+     - 35.2 dBc
+     - 34.0 dBc
+     - 36.1 dBc
+   * - -20 dBFS
+     - accumulated rotation
+     - 44.5 dBc
+     - 43.5 dBc
+     - 45.3 dBc
+
+Below full scale LW-DEM is worse than held rotation on the worst die, because its rotation is a fixed function of
+the code and its error gathers into harmonics that grow as the tone shrinks. Accumulated rotation spreads the
+error into the floor, and its median die lies within 1 dB of the quantiser at every level and corner. Its gain
+over held rotation at -1 dBFS has a median of 4.3 to 5.2 dB, and 8 of 20 dies gain 6 dB or more at each corner,
+so the stretch row acc_gain (11 of 20) is not met. The gain is bounded because the mode levels off near the
+quantiser's 73.4 dBc, and a die whose held SFDR already lies above about 67 dBc cannot gain 6 dB.
+
+The mode's cost is idle tones. A constant code whose middle or low bits are not zero turns each ring with a
+period of 7 samples, which puts tones at fs/7, 2fs/7 and 3fs/7 (571, 1143 and 1714 kHz at 4 MS/s). The model bench
+holds every code for 14 samples in one record with the mode on and reads the last 7 samples of each. Over every
+constant code, the largest tone against a full-scale sine reads -50.8 dBFS at tt, -49.7 dBFS at slow and
+-51.5 dBFS at fast on the worst of 20 dies, each time die 13 at code 219 and 3fs/7, and the median die reads
+-57.5, -56.3 and -58.3 dBFS. The slow figure lies 0.3 dB over the project's row of -50 dBFS, which stands open.
+LW-DEM and held rotation have no idle tones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Mode
+     - Rotation logic
+     - Logic power at typical, full-scale tone
+     - Idle tones, worst of 20 dies
+   * - rotation held (dem_en low)
+     - the same routed block in every mode
+     - 10.06 uW
+     - none
+   * - LW-DEM (dem_en high, dem_acc low)
+     - the same routed block in every mode
+     - 12.20 uW
+     - none
+   * - accumulated rotation (dem_en and dem_acc high)
+     - the same routed block in every mode
+     - 19.38 uW (flow bench)
+     - -50.8, -49.7 and -51.5 dBFS at tt, slow and fast
+
+The routed logic holds 285 cells and 3458 um2 of cells, against 180 cells and 2079 um2 before the mode was added. The first two
+power figures are OpenSTA on the routed logic of commit a932c88 with the flow bench's activity and dem_acc or
+dem_en held low, by hand; the third is the flow bench's own. A zero-delay gate-level simulation of the routed
+netlists, by hand, reads 10.71 uW in LW-DEM and 12.02 uW in the accumulated mode, against 6.74 uW for the logic
+before the mode. The mode's logic is over its budget of 2 uW (failure note "Accumulated rotation's logic over its
+power budget"), while the total with the analog blocks stays far inside 200 uW.
+
+Output noise
+------------
+
+The output noise is estimated from a small-signal noise analysis of the bias, the core, the low cells and the
+loads, with the 1 pF next stage on each output and the switch gates held by DC sources (noise bench). It is an
+estimate, because ngspice has no periodic noise analysis: the switching of the cells and the noise folded by
+the 4 MS/s sampling are left out, and the bench reference is taken as noiseless apart from its 100 MOhm. The
+figures come from the CI run of commit 6829756, every leaf extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Differential LSB
+     - 1.011 mV
+     - 1.104 mV
+     - 0.919 mV
+   * - Quantisation noise, LSB / sqrt(12), over 2 MHz
+     - 291.9 uV
+     - 318.7 uV
+     - 265.4 uV
+   * - Noise density at 100 kHz, code 256
+     - 22.0 nV/sqrt(Hz)
+     - 22.4 nV/sqrt(Hz)
+     - 21.3 nV/sqrt(Hz)
+   * - Noise from 1 kHz to 2 MHz, code 256
+     - 29.7 uV
+     - 29.9 uV
+     - 28.9 uV
+   * - The same against the quantisation noise
+     - -19.8 dB
+     - -20.6 dB
+     - -19.2 dB
+   * - Noise from 1 kHz to 2 MHz, code 511
+     - 84.5 uV
+     - 92.8 uV
+     - 76.6 uV
+   * - Shares at code 256: loads, core, low cells, bias
+     - 29.9, 69.1, 0.9, 0.01%
+     - 25.1, 74.0, 1.0, 0.01%
+     - 34.3, 64.8, 0.9, 0.01%
+   * - Shares at code 511: loads, core, low cells, bias
+     - 3.7, 7.4, 3.2, 85.7%
+     - 2.6, 6.7, 3.1, 87.7%
+     - 4.9, 8.0, 3.3, 83.9%
+
+At mid-scale the core's finger sources make about 65 to 74% of the noise power and the rppd loads 25 to 34% (the
+thermal noise of each 2 kOhm segment, 8.1 uV rms over 2 MHz), the low cells 1%. The bias adds almost nothing at
+mid-scale, because its noise reaches both outputs alike and cancels in the differential output. At full scale
+(code 511) the bias's noise reaches outp alone, and the reference pair then makes most of the noise power. Even
+there the noise stays more than 10 dB below the quantisation noise of the same full scale (LSB / sqrt(12) over the
+2 MHz Nyquist band).
 
 Transfer and settling
 ---------------------
@@ -465,7 +673,7 @@ Output stage
 At the fast corner every switch works in triode on the side that carries the full scale, at code 511 on outp
 and at code 0 on outn. The headroom bench reads the margin Vsd - Vdsat of each switch from replica switches on
 the real source nodes and outputs: -22 mV for the top units' switches, -43 mV for the middle units' and -58, -87
-and -113 mV for the 500, 250 and 125 nA cells' (extracted leaves, CI run of commit 3d4281a). At tt every switch is
+and -113 mV for the 500, 250 and 125 nA cells' (extracted leaves, CI run of commit 6829756). At tt every switch is
 saturated, the 125 nA cell's with 16 mV to spare, and at slow by 124 mV or more. The cascodes keep 0.52 V or more
 at fast, so a unit's output resistance is still set by its cascoded finger. In a schematic replica at fast, run
 by hand, a top unit reads 3.7 GOhm against 10.8 GOhm with its switch held saturated, and the array at code 511
@@ -474,7 +682,7 @@ by less than 0.002 LSB.
 
 The middle units' and the low cells' switches are smaller than the top units', so their drivers cross earlier.
 The middle slice leads the top slice by 0.80, 0.89 and 0.95 ns, and the low slice by 0.93, 1.03 and 1.11 ns, at
-tt, slow and fast (slice bench, extracted latch, driver and clock buffer, CI run of commit 3d4281a). The skew is over long before a sample is read 240 ns after the edge, so the samples carry no
+tt, slow and fast (slice bench, extracted latch, driver and clock buffer, CI run of commit 6829756). The skew is over long before a sample is read 240 ns after the edge, so the samples carry no
 trace of it, but it shows in the mean over each period, which is what a reconstruction filter sees. A NumPy
 estimate by hand, on the skews of a run at commit ccccdc0 (within 0.01 ns of these), with LW-DEM selection,
 nominal units and one 4.5 ns pole, puts the skew alone at a spur of
@@ -513,11 +721,11 @@ Area, power and bias
    * - Analog macro (bias, channel and loads, placed)
      - 125.6 x 114.1 um, 14332 um2
    * - Routed logic
-     - 180 cells, 2079 um2 of cells in a core of 3456 um2, die 96.4 x 96.4 um
+     - 285 cells, 3458 um2 of cells in a core of 5879 um2, die 113.1 x 113.1 um (flow bench)
    * - Analog power at tt, 4 MS/s full-scale sine
      - 86.6 uW (convert bench, vdda)
-   * - Logic power at typical, same activity
-     - 7.94 uW (flow bench, OpenSTA)
+   * - Logic power at typical, same activity, accumulated rotation on
+     - 19.38 uW (flow bench, OpenSTA)
    * - Bias loop gain (vbp, copy, sink, vbpc, reference cascode)
      - -30.6, -28.4 and -32.0 dB at tt, slow and fast, 180 degrees (one loop-breaking .ac run at each corner,
        by hand, on the bias's schematic with the copy drawn as a whole finger)
@@ -544,13 +752,17 @@ Known limits
   tt, by hand, with couplings under 1 fF sent to vssa.
 - The segment skew between the top, middle and low slices is stated above from a NumPy estimate and is not
   carried by the model.
-- No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, and
-  no .noise estimate has been made.
+- The output noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices
+  are silent in transient.
+- With accumulated rotation the worst idle tone at slow reads -49.7 dBFS, over the project's row of -50 dBFS
+  (die 13 of 20, code 219), and 8 of 20 dies gain 6 dB over held rotation, short of the stretch row's 11.
+- The rotation logic with accumulated rotation is over its power budget of 2 uW.
 - The crossings of the process, supply, temperature and passives ranges beyond the three corners were run once
   outside CI (doc/crossings.rst, ``make crossings`` at commit a7af5b4, every leaf extracted). The driver,
   headroom, model, latch race and full-scale benches met all 150 figures at 15 crossings, the model bench with
   one die without mismatch.
-- signoff/pending lists no open row.
+- signoff/pending lists the idle tone at slow and the logic's power budget as open, and no row of the
+  specification.
 
 The plots are drawn by ``python3 -m sherot.curves`` (python/sherot/curves.py) from the records of the same CI
 run, and the pictures of the layouts by layout/plot.py (``make pictures``).

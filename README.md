@@ -50,8 +50,10 @@ dies at each corner. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-Every figure below comes from `signoff run` in the .ci/run of commit 3d4281a on a clean clone, which ended in
-SIGNOFF PASS for every configuration. Transistor figures are on the netlists extracted from the drawn layouts of
+Every figure below comes from `signoff run` in the .ci/run of commit 6829756 on a clean clone, which ended in
+SIGNOFF PASS for every configuration but signoff/sherot.toml, which ended in SIGNOFF OPEN with the idle_tone row
+open (see Open items). The analog figures equal those of the CI run of commit 3d4281a, before the accumulated
+rotation was added, which ended in SIGNOFF PASS for every configuration. Transistor figures are on the netlists extracted from the drawn layouts of
 every analog leaf (capacitance only), with the retiming, the channel and the analog top on their schematics and
 the loads of the wires between the leaves from the macro's extraction ("extracted" below). The macro's own row
 is on its flat extraction ("extracted macro"). Model figures come from the real-number model,
@@ -68,14 +70,14 @@ doc/datasheet.rst, gives the same figures as a reference manual.
 | linearity | linearity.inl_lsb | at most 0.25 LSB | 0.062 LSB | 0.056 LSB | 0.074 LSB | extracted |
 | settling | settling.error_lsb | at most 0.5 LSB | 0.0024 LSB | 0.0053 LSB | 0.0020 LSB | extracted |
 | power_analog | convert.p_analog_uw | at most 180 uW (tt only) | 86.6 uW | | | extracted |
-| logic_power (stretch, no limit) | flow.power_uw | | 7.94 uW | | | routed logic, OpenSTA at typical |
-| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | 94.6 uW | | | sum |
+| logic_power (stretch, no limit) | flow.power_uw, accumulated rotation on | | 19.38 uW | | | routed logic, OpenSTA at typical |
+| power_total_uw (goal) | power_analog + logic_power | at most 200 uW | 106.0 uW | | | sum |
 | agreement | agreement.rms_error_lsb | at most 0.5 LSB (tt only) | 0.0141 LSB | | | model against extracted |
 | logic_bench | logic.failures | 0 | 0 | | | RTL in Icarus |
 | logic_reset | logic.reset_unknowns | 0 | 0 | | | RTL in Icarus |
 | logic_route | flow.drc_violations | 0 | 0 | | | routed logic |
-| logic_setup | flow.setup_slack_ns, worst of slow and fast Liberty | at least 0 ns | 24.36 ns | | | routed logic, OpenSTA |
-| logic_hold | flow.hold_slack_ns, worst of slow and fast Liberty | at least 0 ns | 0.0925 ns | | | routed logic, OpenSTA |
+| logic_setup | flow.setup_slack_ns, worst of slow and fast Liberty | at least 0 ns | 23.85 ns | | | routed logic, OpenSTA |
+| logic_hold | flow.hold_slack_ns, worst of slow and fast Liberty | at least 0 ns | 0.1066 ns | | | routed logic, OpenSTA |
 | spurs_1361 (stretch) | model.sfdr_1361_dbc, worst of 20 dies | at least 55 dBc | 63.59 dBc | 62.59 dBc | 64.27 dBc | model |
 | dem_gain (stretch) | model.dem_gain_hit, share of 20 dies | at least 0.55 | 0.15 (missed) | 0.15 (missed) | 0.15 (missed) | model |
 | headroom (own row) | headroom.headroom_mv | at least 0 mV | 31.2 mV | 22.3 mV | 31.2 mV | extracted |
@@ -97,11 +99,18 @@ doc/datasheet.rst, gives the same figures as a reference manual.
 | driver_crossing (sherot_retiming.toml, own row) | slice.crossing_v | at most 0.15 V | 0.049 V | 0.030 V | 0.064 V | extracted slice |
 | slice_delay (sherot_retiming.toml, own row) | slice.delay_ns | at most 20 ns | 9.2 ns | 11.7 ns | 8.5 ns | extracted slice |
 | clock_skew (sherot_retiming.toml, own row) | slice.skew_ps | at most 30 ps | 8.8 ps | 24.7 ps | 10.7 ps | extracted clock buffer |
+| conversion_acc (own row) | convert_acc.max_error_lsb, accumulated rotation, 64 samples | at most 1.0 LSB | 0.029 LSB | | | extracted |
+| sfdr_acc (own row) | model.sfdr_acc_dbc, worst of 20 dies | at least 65 dBc | 68.71 dBc | 67.61 dBc | 69.56 dBc | model |
+| sfdr_acc_1361 (own row) | model.sfdr_acc_1361_dbc, worst of 20 dies | at least 65 dBc | 67.78 dBc | 66.68 dBc | 68.61 dBc | model |
+| acc_gain (stretch) | model.acc_gain_hit, share of 20 dies | at least 0.55 | 0.40 (missed) | 0.40 (missed) | 0.40 (missed) | model |
+| idle_tone (own row) | model.idle_tone_dbfs, worst of 20 dies | at most -50 dBFS | -50.78 dBFS | -49.72 dBFS (missed, open) | -51.53 dBFS | model |
+| noise_estimate (stretch, no limit) | noise.noise_uv, code 256, 1 kHz to 2 MHz | | 29.7 uV | 29.9 uV | 28.9 uV | extracted, .noise estimate |
 | macro_settling (sherot_macro.toml, own row) | settling.error_lsb | at most 0.5 LSB | 0.0023 LSB | 0.0052 LSB | 0.0018 LSB | extracted macro |
 
-All five planted faults were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
+All six planted faults were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
 (spurs_two_dies; the core's schematic and layout script are patched together and the GDS is rebuilt),
-fault_logic_wrap8 (logic_bench), in sherot_core.toml fault_layout_trunk (lvs), and in sherot_macro.toml
+fault_logic_wrap8 and fault_acc_wrap8 (logic_bench; the rotator, and the accumulated rotation's sums, wrap
+modulo 8), in sherot_core.toml fault_layout_trunk (lvs), and in sherot_macro.toml
 fault_macro_crossed_gates (lvs; the slice of top unit 0 is placed turned, so its gp and gn lines meet the other
 switch gate).
 
@@ -133,8 +142,9 @@ The full scale sits 1.0 to 1.4% above 64 uA (64.64 uA at fast to 64.88 uA at slo
 runs with about 45 mV less drain voltage than a core finger's, and the 100 MOhm of the bench reference adds about
 0.3%. The power at slow and fast is printed by the same bench, while the limit applies at tt alone.
 
-The routed logic's earliest select line moves 0.59 ns after the falling edge at the clk pin (fast Liberty;
-1.35 ns at slow), and its hold slack at fast is the flow's hold margin of 0.1 ns less 7.5 ps.
+The routed logic's earliest select line moves 0.61 ns after the falling edge at the clk pin (fast Liberty;
+1.41 ns at slow), and its hold slack at fast is the flow's hold margin of 0.1 ns plus 6.6 ps. The logic with
+accumulated rotation is 285 cells and 3458 um2 of cells, against 180 cells and 2079 um2 before the mode.
 
 The corner crossings (doc/crossings.rst, `make crossings` at commit a7af5b4, outside CI, every leaf extracted)
 met all 150 figures of the driver, headroom, model, latch race and full-scale benches at 15 crossings.
@@ -142,7 +152,7 @@ met all 150 figures of the driver, headroom, model, latch race and full-scale be
 ![Settled samples of the convert bench at tt](doc/convert_tt.png)
 
 The plot is made by `make convert` from the convert bench at tt. The one shown was drawn by the same plot
-code from the samples of the CI run of commit 3d4281a (every leaf extracted). The datasheet's curves
+code from the samples of the CI run of commit 6829756 (every leaf extracted). The datasheet's curves
 (doc/transfer.png, doc/spectrum_tt.png, doc/sfdr_dies.png and doc/settling_tt.png) are drawn by
 `make curves` from the records of the same run.
 
@@ -211,38 +221,41 @@ carry the same loads.
 
 ## CPU time
 
-The whole .ci/run of commit 3d4281a took 18 minutes 38 s of wall time on 8 cores and 5,185 CPU-seconds (86
+The whole .ci/run of commit 6829756 took 18 minutes 0 s of wall time on 8 cores and 5,417 CPU-seconds (90
 minutes, user and system time of every process it started, from `/usr/bin/time -v`), with no other simulation
 on the machine: the builds, the Python tests, all seven configurations with every bench, corner, sample and
-fault, and the flow. That is still above the hour that the CI budget aims at. The convert deck's breakpoints
-(failure note "Convert run stopped after a driver's switching") took convert from 2,222 s of analysis in the CI
-run of commit 21dd153 to 1,416 s, and the macro's configuration added 352 s of analysis and about 35 s of wall
-time for its DRC, LVS, extraction, LEF and fault. Settling, the model bench, linearity and agreement now hold
-most of the rest. On a 2-core machine the same work takes about 45 minutes plus the longest single run (convert
-at slow, about 8.5 minutes), inside CI's two hours.
+fault, and the flow. That is above the hour that the CI budget aims at. The CI run of commit 3d4281a, before the
+accumulated rotation, took 18 minutes 38 s and 5,185 CPU-seconds. The convert deck's breakpoints (failure note
+"Convert run stopped after a driver's switching") took convert from 2,222 s of analysis in the CI run of commit
+21dd153 to 1,345 s, the macro's configuration added 339 s of analysis and about 35 s of wall time for its DRC,
+LVS, extraction, LEF and fault, and the accumulated rotation added the convert_acc and noise benches and nine
+more model records a die. On a 2-core machine the same work takes about 45 minutes plus the longest single run
+(convert at slow, about 8.5 minutes), inside CI's two hours.
 
-The table gives each bench's ngspice analysis time summed over its runs in the CI run of commit 3d4281a, with up
+The table gives each bench's ngspice analysis time summed over its runs in the CI run of commit 6829756, with up
 to 8 processes sharing the cores, beside the CI run of commit 21dd153.
 
-| Bench | Runs in CI | Analysis time, CI run of 3d4281a (s) | Analysis time, CI run of 21dd153 (s) |
+| Bench | Runs in CI | Analysis time, CI run of 6829756 (s) | Analysis time, CI run of 21dd153 (s) |
 |---|---|---|---|
-| convert | tt, slow, fast | 1,416 | 2,222 |
-| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 587 | 545 |
-| model | 20 samples at each of tt, slow and fast | 581 (9.7 a sample) | 511 (8.5 a sample) |
-| linearity | tt, slow, fast | 459 | 382 |
-| agreement | tt: the convert deck and the model bench's blocks | 362 | 580 |
-| macro settling (sherot_macro.toml) | tt, slow, fast, on the extracted macro | 352 | |
-| headroom | tt, slow, fast | 307 | 266 |
-| fullscale | tt, slow, fast | 168 | 169 |
-| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 136 | 128 |
-| driver | tt, slow, fast | 103 | 80 |
-| slice (sherot_retiming.toml) | tt, slow, fast | 78 | 53 |
-| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 15 | 10 |
+| convert | tt, slow, fast | 1,345 | 2,222 |
+| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 564 | 545 |
+| model | 20 samples at each of tt, slow and fast; ngspice only, the model's 12 records a die add about 3 to 4 s of Verilator CPU | 503 (8.4 a sample) | 511 (8.5 a sample) |
+| linearity | tt, slow, fast | 426 | 382 |
+| agreement | tt: the convert deck and the model bench's blocks | 351 | 580 |
+| macro settling (sherot_macro.toml) | tt, slow, fast, on the extracted macro | 339 | |
+| headroom | tt, slow, fast | 258 | 266 |
+| convert_acc | tt, 64 samples with accumulated rotation | 197 | |
+| fullscale | tt, slow, fast | 158 | 169 |
+| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 114 | 128 |
+| driver | tt, slow, fast | 85 | 80 |
+| slice (sherot_retiming.toml) | tt, slow, fast | 74 | 53 |
+| noise | tt, slow, fast | 30 | |
+| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 14 | 10 |
 | latch_race | slow | (its deck prints no analysis time) | |
-| logic | once, Icarus | about 1.5 of process CPU | |
-| flow | once, OpenROAD-flow-scripts with 2 cores | 95 to 100 of process CPU | |
+| logic | once, Icarus, and once for each of its two faults | about 3 of process CPU a run | |
+| flow | once, OpenROAD-flow-scripts with 2 cores | about 137 of process CPU (hand run beside a second flow) | |
 
-Summed over every bench, corner, sample and fault of the run of 3d4281a, ngspice's analysis time was 4,562 s,
+Summed over every bench, corner, sample and fault of the run of 6829756, ngspice's analysis time was 4,457 s,
 against 4,947 s in the run of 21dd153.
 
 The convert deck run alone on an otherwise idle machine took 364, 505 and 388 CPU-seconds at tt, slow and fast
@@ -330,7 +343,7 @@ so that its nets keep their names after extraction.
 | linearity | all 512 codes at rotation zero in Gray order, switch gates driven from the code bits and their complements through 2 kOhm (the latches and drivers are left out); each code held until the output settles (55 ns, plus 5 ns for each bit position of the bit that moved) and sampled at the close of its hold, in one ngspice process | inl_lsb (differential, endpoint; post script python/sherot/measure.py) |
 | driver | four latches on the same data, each through its own 2 kOhm, and the same clock, each driving its own driver: top unit 0 and the three low cells; 13 more latches as clock load; both edges | crossing_v (level where gp and gn cross), node_dv_mv (excursion of top unit 0's source node), lsb_dv_mv (largest excursion of a low cell's source node) |
 | latch_race | one latch with 16 more as clock load and a driver as its load; data to 1.32 V through 2 kOhm with 0.2 ns edges, rising after one falling clock edge and falling after the next, its delay stepped down from 0.6 ns in 100, 20 and 5 ps to the first miss | margin_ps (0.2 ns less the earliest delay still held) |
-| model | command, for each die: the bias, core, low cells and loads on transistors in one transient of 150 ns holds (every unit alone on outp, all on outn, 32 codes of the tone in climbing order, all on outp, and a full-scale step with 0.2 ns gate edges), gates from bench sources through 2 kOhm; then the model's sample bench in Verilator with rtl/sherot_logic.sv over 4096 samples of the 193-cycle tone with rotation active and held, and of the 1361-cycle tone | sfdr_dbc, sfdr_held_dbc, sfdr_1361_dbc, dem_gain_db, dem_gain_hit, static_error_lsb, the model's parameters, and the array's figures finger_var, gain_error_pct, static_sfdr_dbc, static_sfdr_held_dbc and static_dem_gain_db (python/sherot/model_bench.py) |
+| model | command, for each die: the bias, core, low cells and loads on transistors in one transient of 150 ns holds (every unit alone on outp, all on outn, 32 codes of the tone in climbing order, all on outp, and a full-scale step with 0.2 ns gate edges), gates from bench sources through 2 kOhm; then the model's sample bench in Verilator with rtl/sherot_logic.sv over 4096 samples of the -1 dBFS tones of 193 and 1361 cycles with LW-DEM and with accumulated rotation, of the 193-cycle tone with rotation held, and of the 193-cycle tone at -6 and -20 dBFS in all three modes; and one record with accumulated rotation that holds every code in climbing order for 14 samples, of which the last 7 are read | sfdr_dbc, sfdr_held_dbc, sfdr_1361_dbc, dem_gain_db, dem_gain_hit, sfdr_acc_dbc, sfdr_acc_1361_dbc, acc_gain_db, acc_gain_hit, sfdr_held_m6_dbc, sfdr_m6_dbc, sfdr_acc_m6_dbc and the same at m20, idle_tone_dbfs (the largest tone at fs/7, 2fs/7 or 3fs/7 over every code, from a 7-point DFT of each code's period averages, against a full-scale sine of 255.5 of the die's differential LSB) with idle_tone_code and idle_tone_multiple, static_error_lsb, the model's parameters, and the array's figures finger_var, gain_error_pct, static_sfdr_dbc, static_sfdr_held_dbc and static_dem_gain_db (python/sherot/model_bench.py) |
 | agreement | command at tt: the model bench's blocks of the die, then the convert deck on the same netlist, and the model on the convert codes | rms_error_lsb, worst_error_lsb over the 128 settled samples, in the die's own differential LSB (python/sherot/agreement.py) |
 | flow | rtl/sherot_logic.sv through the kit's stock OpenROAD-flow-scripts flow (flow/config.mk, flow/constraint.sdc) in build/flow, run once for all corners. OpenSTA times the routed design with its extracted parasitics at the slow and the fast Liberty, each alone, under the SDC's 5% derate. It reports the power at the typical Liberty, with each code bit's toggle rate and duty taken from the full-scale tone of 193 cycles in 4096 samples, and dem_en, dem_acc and rst_n high (the accumulated mode) | drc_violations, setup_slack_ns, hold_slack_ns and earliest_output_ns (worst of both corners, with each corner's own beside it), power_uw (python/sherot/flow.py, which fails where an output moves under 0.5 ns after the falling edge) |
 | logic (Icarus) | reset with unknown code, dem_en and dem_acc; every code 0 to 511 with rotation active and again held; then in the accumulated mode 4096 LFSR codes with dem_acc and dem_en toggled and a reset in the stream, and a ramp 0 to 511 of four samples a code with a reset in its middle; one sample a period | failures (samples whose selection or settled model output is wrong, periods under reset whose output is not code 0, and reset checks whose selection is not all zero), reset_unknowns (unknown output bits under and just after every reset) |
@@ -379,7 +392,11 @@ charge tolerance that the linearity and convert decks use.
 ## Open items
 
 signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, each
-with its reason, and CI prints it. It holds none now. The stretch rows dem_gain and static_dem_gain are missed,
-as the Results section gives, and gate nothing. Design failures met so far, with their causes and fixes, are in
+with its reason, and CI prints it. It holds none of the specification's now, and two of the project's own: the
+idle_tone row, whose worst die reads -49.72 dBFS at slow against at most -50 dBFS (failure note "Idle tone of
+accumulated rotation over its row at slow"), and the power budget of the accumulated rotation's logic, 19.38 uW
+against 2 uW (failure note "Accumulated rotation's logic over its power budget"). signoff/sherot.toml therefore
+ends in SIGNOFF OPEN. The stretch rows dem_gain, static_dem_gain and acc_gain are missed, as the Results section
+gives, and gate nothing. Design failures met so far, with their causes and fixes, are in
 doc/failures/. The design review table is doc/design_review.rst, and the corner crossings are in
 doc/crossings.rst.
