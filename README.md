@@ -153,7 +153,7 @@ met all 150 figures of the driver, headroom, model, latch race and full-scale be
 
 The plot is made by `make convert` from the convert bench at tt. The one shown was drawn by the same plot
 code from the samples of the CI run of commit 6829756 (every leaf extracted). The datasheet's curves
-(doc/transfer.png, doc/spectrum_tt.png, doc/sfdr_dies.png and doc/settling_tt.png) are drawn by
+(doc/transfer.png, doc/spectrum_tt.png, doc/sfdr_dies.png, doc/settling_tt.png and doc/sfdr_levels.png) are drawn by
 `make curves` from the records of the same run.
 
 ## Drawn blocks
