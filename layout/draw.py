@@ -17,11 +17,11 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
-METAL_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 TOPMETAL1 = (126, 0)
 METAL1_LABEL = (8, 25)
 METAL2_LABEL = (10, 25)
 METAL3_LABEL = (30, 25)
+# the metals from the bottom up, by the kit's names
 LAYERS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5}
 
 # NW.b1 of the SG13G2 layout rules, nm
@@ -67,7 +67,8 @@ class Drawing:
     def stack(self, bottom, upper, x, y):
         """Vias from one metal to another, with a landing pad of the minimum area on each metal between."""
         self.via(bottom, upper, x, y)
-        between = METAL_STACK[METAL_STACK.index(bottom) + 1:METAL_STACK.index(upper)]
+        metals = list(LAYERS)
+        between = metals[metals.index(bottom) + 1:metals.index(upper)]
         for name in between:
             self.box(LAYERS[name], x - 200, y - 200, x + 200, y + 200)
 
