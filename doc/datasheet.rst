@@ -761,8 +761,7 @@ Known limits
   outside CI (doc/crossings.rst, ``make crossings`` at commit a7af5b4, every leaf extracted). The driver,
   headroom, model, latch race and full-scale benches met all 150 figures at 15 crossings, the model bench with
   one die without mismatch.
-- signoff/pending lists the idle tone at slow and the logic's power budget as open, and no row of the
-  specification.
+- signoff/pending lists the idle tone at slow as open, and no row of the specification.
 
 The plots are drawn by ``python3 -m sherot.curves`` (python/sherot/curves.py) from the records of the same CI
 run, and the pictures of the layouts by layout/plot.py (``make pictures``).

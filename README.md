@@ -392,11 +392,12 @@ charge tolerance that the linearity and convert decks use.
 ## Open items
 
 signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, each
-with its reason, and CI prints it. It holds none of the specification's now, and two of the project's own: the
+with its reason, and CI prints it. It holds none of the specification's now, and one of the project's own: the
 idle_tone row, whose worst die reads -49.72 dBFS at slow against at most -50 dBFS (failure note "Idle tone of
-accumulated rotation over its row at slow"), and the power budget of the accumulated rotation's logic, 19.38 uW
-against 2 uW (failure note "Accumulated rotation's logic over its power budget"). signoff/sherot.toml therefore
-ends in SIGNOFF OPEN. The stretch rows dem_gain, static_dem_gain and acc_gain are missed, as the Results section
+accumulated rotation over its row at slow"), so signoff/sherot.toml ends in SIGNOFF OPEN. The accumulated
+rotation's logic is also over the plan's power budget for the mode, 19.38 uW against 2 uW (failure note
+"Accumulated rotation's logic over its power budget"). No check judges that budget, so it stands here and not
+in signoff/pending, which keeps only rows under which a check fails. The stretch rows dem_gain, static_dem_gain and acc_gain are missed, as the Results section
 gives, and gate nothing. Design failures met so far, with their causes and fixes, are in
 doc/failures/. The design review table is doc/design_review.rst, and the corner crossings are in
 doc/crossings.rst.
