@@ -550,7 +550,9 @@ period of 7 samples, which puts tones at fs/7, 2fs/7 and 3fs/7 (571, 1143 and 17
 holds every code for 14 samples in one record with the mode on and reads the last 7 samples of each. Over every
 constant code, the largest tone against a full-scale sine reads -50.8 dBFS at tt, -49.7 dBFS at slow and
 -51.5 dBFS at fast on the worst of 20 dies, each time die 13 at code 219 and 3fs/7, and the median die reads
--57.5, -56.3 and -58.3 dBFS. The slow figure lies 0.3 dB over the project's row of -50 dBFS, which stands open.
+-57.5, -56.3 and -58.3 dBFS. The slow figure lies 0.3 dB over the project's row of -50 dBFS, which stands open. Drawn from each corner's
+finger spread, 1.8% of dies at slow, 0.4% at tt and 0.1% at fast carry a tone over -50 dBFS (python/sherot/idle_study.py
+on the model bench's unit currents at commit 6681b60, settled values).
 LW-DEM and held rotation have no idle tones.
 
 .. list-table::

@@ -394,7 +394,10 @@ charge tolerance that the linearity and convert decks use.
 signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, each
 with its reason, and CI prints it. It holds none of the specification's now, and one of the project's own: the
 idle_tone row, whose worst die reads -49.72 dBFS at slow against at most -50 dBFS (failure note "Idle tone of
-accumulated rotation over its row at slow"), so signoff/sherot.toml ends in SIGNOFF OPEN. The accumulated
+accumulated rotation over its row at slow"), so signoff/sherot.toml ends in SIGNOFF OPEN. The note records three
+attempts, each run in NumPy on the model bench's unit currents (python/sherot/idle_study.py): with the mode's rule
+and the drawn fingers 1.8% of dies at slow lie over the row, and holding the middle ring at LW-DEM in the mode
+would meet it but departs from the mode's rule, so none was taken. The accumulated
 rotation's logic is also over the plan's power budget for the mode, 19.38 uW against 2 uW (failure note
 "Accumulated rotation's logic over its power budget"). No check judges that budget, so it stands here and not
 in signoff/pending, which keeps only rows under which a check fails. The stretch rows dem_gain, static_dem_gain and acc_gain are missed, as the Results section
