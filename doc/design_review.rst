@@ -330,5 +330,7 @@ it. Every covering part is built, and the row of case 40 is not met at slow.
      - The model bench plays one record with the logic in the mode that holds every code for 14 samples, and
        prints the worst idle tone of each die at every corner. The datasheet states it. On this run's dies the
        worst reads -49.72 dBFS at slow (die 13, code 219, 3 fs/7), over the row's -50 dBFS, and the row stands
-       open in signoff/pending.
+       open in signoff/pending. Drawn from the fingers' spread, 1.8% of dies at slow lie over the row, so a set
+       of 20 misses it about one time in three. Three attempts are recorded in the failure note "Idle tone of
+       accumulated rotation over its row at slow", and none was taken.
      - model bench's idle_tone_dbfs, row idle_tone (at most -50 dBFS, every die at every corner)
