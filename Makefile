@@ -5,7 +5,8 @@ PDK_ROOT ?= /opt/pdk
 PYTHON := PYTHONPATH=python python3
 PYTHON_EXE ?= python3
 LEAVES := sherot_core sherot_bias sherot_lsb sherot_load sherot_latch sherot_driver sherot_clkbuf
-GDS := $(LEAVES:%=build/gds/%.gds) build/gds/sherot_channel.gds build/gds/sherot_macro.gds
+GDS := $(LEAVES:%=build/gds/%.gds) build/gds/sherot_channel.gds build/gds/sherot_macro.gds build/gds/sherot_iq_macro.gds
+MACROS := sherot_macro sherot_iq_macro
 
 MODEL := build/model/Vsherot_model_bench
 MODEL_SOURCES := model/sherot_model_bench.sv model/sherot_model.sv rtl/sherot_logic.sv
@@ -32,30 +33,39 @@ $(MODEL): $(MODEL_SOURCES)
 	verilator --binary --timing -O3 -Wno-fatal -Wno-ZERODLY --top-module sherot_model_bench \
 		--Mdir build/model $(MODEL_SOURCES) > /dev/null
 
-layout: $(GDS) build/lef/sherot_macro.lef build/lvs/sherot_macro.spice
+layout: $(GDS) $(MACROS:%=build/lef/%.lef) $(MACROS:%=build/lvs/%.spice)
 
-# the macro's abstract view for an integrator's place and route, written by Magic from the GDS
-build/lef/sherot_macro.lef: build/gds/sherot_macro.gds layout/lef.tcl
+# a macro's abstract view for an integrator's place and route, written by Magic from the GDS
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	mkdir -p build/lef
-	GDS=$< CELL=sherot_macro LEF=$@ magic -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/lef/sherot_macro.log
+	GDS=$< CELL=$* LEF=$@ magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl > build/lef/$*.log
 	test -s $@
 
-# The macro's LVS netlist is its schematic less the estimated wire loads (cw_* and the xwires instance of
+# A macro's LVS netlist is its schematic less the estimated wire loads (cw_* and the xwires instances of
 # spice/sherot_analog_wires.spice), which the layout draws and which LVS would take for devices.
 MACRO_SPICE := sherot_macro sherot_analog sherot_channel sherot_retiming $(LEAVES)
+IQ_MACRO_SPICE := sherot_iq_macro sherot_iq sherot_channel sherot_retiming $(LEAVES)
 build/lvs/sherot_macro.spice: $(MACRO_SPICE:%=spice/%.spice)
+build/lvs/sherot_iq_macro.spice: $(IQ_MACRO_SPICE:%=spice/%.spice)
+build/lvs/%.spice:
 	mkdir -p build/lvs
-	grep -hv '^cw_\|^xwires ' $^ > $@
+	grep -hv '^cw_\|^xwires' $^ > $@
 
 # the PCell library writes and deletes files in TMPDIR, so each run gets its own
+DRAW = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$tmp; exit $$status
 build/gds/%.gds: layout/%.py layout/draw.py
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$tmp; exit $$status
+	$(DRAW)
 
 # the placing scripts read their cells' GDS
 build/gds/sherot_channel.gds: build/gds/sherot_core.gds build/gds/sherot_lsb.gds build/gds/sherot_latch.gds \
 		build/gds/sherot_driver.gds build/gds/sherot_clkbuf.gds
 build/gds/sherot_macro.gds: build/gds/sherot_channel.gds build/gds/sherot_bias.gds build/gds/sherot_load.gds
+
+# the pair's macro is drawn by layout/sherot_iq.py, which also prints its channels' finger centroids
+build/gds/sherot_iq_macro.gds: layout/sherot_iq.py layout/draw.py build/gds/sherot_channel.gds build/gds/sherot_bias.gds \
+		build/gds/sherot_load.gds
+	$(DRAW)
 
 # pictures of the drawn core and of every drawn leaf
 PICTURE = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/plot.py $(filter %.gds,$^) $@; status=$$?; rm -rf $$tmp; exit $$status
@@ -66,7 +76,9 @@ doc/sherot_leaves.png: layout/plot.py build/gds/sherot_core.gds build/gds/sherot
 	$(PICTURE)
 doc/sherot_macro.png: layout/plot.py build/gds/sherot_macro.gds
 	$(PICTURE)
-pictures: doc/sherot_core.png doc/sherot_leaves.png doc/sherot_macro.png
+doc/sherot_iq_macro.png: layout/plot.py build/gds/sherot_iq_macro.gds
+	$(PICTURE)
+pictures: doc/sherot_core.png doc/sherot_leaves.png doc/sherot_macro.png doc/sherot_iq_macro.png
 
 bench/convert_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus > $@

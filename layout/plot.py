@@ -82,7 +82,10 @@ def main(arguments):
         caption(view, box, text)
     whole = layout.top_cell().dbbox()
     view.zoom_box(db.DBox(whole.left - 2, whole.bottom - 6, whole.right + 2, whole.top + 2))
-    width = 640 if len(paths) == 1 else 900
+    width = 900
+    if len(paths) == 1:
+        # a single tall cell is drawn at most 800 pixels high, to keep its picture small
+        width = min(640, round(800 * (whole.width() + 4) / (whole.height() + 8)))
     view.save_image(picture, width, round(width * (whole.height() + 8) / (whole.width() + 4)))
     return 0
 
