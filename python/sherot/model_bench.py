@@ -67,12 +67,13 @@ def code_units(code):
     return set(units.selection(code, rotation=True))
 
 
-def holds():
-    """(name, selected units) of each hold, in order. The codes climb, so that each step is small."""
+def holds(samples=STATIC_SAMPLES):
+    """(name, selected units) of each hold, in order: zero, every unit alone, the codes of the tone's `samples`,
+    full scale, zero again and the full-scale step. The codes climb, so that each step is small."""
     rows = [("zero", set())]
     rows += [(f"unit {name}", {name}) for name in units.UNITS]
     codes = units.tone_codes()
-    for sample in sorted(STATIC_SAMPLES, key=lambda sample: (codes[sample], sample)):
+    for sample in sorted(samples, key=lambda sample: (codes[sample], sample)):
         rows.append((f"sample {sample}", code_units(codes[sample])))
     every = set(units.UNITS)
     rows += [("full", every), ("zero again", set()), ("step", every)]
@@ -99,12 +100,15 @@ def gate_sources(rows):
             text = " ".join(f"{time * 1e9:.3f}n {level}" for time, level in points)
             lines.append(f"v{side}_{name} {side}_drive_{name} 0 pwl({text})")
             lines.append(f"r{side}_{name} {side}_drive_{name} {side}_{name} 2k")
-    start = last * HOLD
+    return lines + tick_source(last * HOLD)
+
+
+def tick_source(start):
+    """A source whose breakpoints keep the time step short over the settling window from `start`."""
     ticks = np.arange(0.0, SETTLING_WINDOW, SETTLING_POINTS) + start
-    lines.append("vtick tick 0 pwl(0 0 " + " ".join(f"{time * 1e9:.3f}n {index % 2}" for index, time in
-                                                    enumerate(ticks, 1)) + ")")
-    lines.append("rtick tick 0 1meg")
-    return lines
+    return ["vtick tick 0 pwl(0 0 " + " ".join(f"{time * 1e9:.3f}n {index % 2}" for index, time in
+                                                enumerate(ticks, 1)) + ")",
+            "rtick tick 0 1meg"]
 
 
 def deck(header, netlist, folder, rows):
@@ -135,8 +139,8 @@ def deck(header, netlist, folder, rows):
 COLUMNS = ["outp", "outn", "outp_load", "outn_load", "current_p", "current_n"]
 
 
-def read_blocks(path, stop):
-    """Time and the six columns of the blocks' record, which must reach the end of the run."""
+def read_blocks(path, stop, columns=COLUMNS):
+    """Time and the named columns of the blocks' record, which must reach the end of the run."""
     path = Path(path)
     if not path.is_file():
         raise record.RecordError(f"{path}: no such record")
@@ -145,12 +149,12 @@ def read_blocks(path, stop):
         table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
         raise record.RecordError(f"{path}: a line is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != 1 + len(COLUMNS) or not np.all(np.isfinite(table)):
-        raise record.RecordError(f"{path}: expected rows of {1 + len(COLUMNS)} finite numbers")
+    if table.ndim != 2 or table.shape[1] != 1 + len(columns) or not np.all(np.isfinite(table)):
+        raise record.RecordError(f"{path}: expected rows of {1 + len(columns)} finite numbers")
     times = table[:, 0]
     if np.any(np.diff(times) < 0) or times[-1] < stop * (1 - 1e-9):
         raise record.RecordError(f"{path}: the run ends at {times[-1]:.4g} s, before {stop:.4g} s")
-    return times, {name: table[:, index + 1] for index, name in enumerate(COLUMNS)}
+    return times, {name: table[:, index + 1] for index, name in enumerate(columns)}
 
 
 def readings(times, waves, count):
@@ -284,10 +288,15 @@ def run_blocks(header, netlist, folder):
     return model, by_name
 
 
+def signed_lsb(by_name):
+    """(V(511) - V(0)) / 511 from the array's readings, negative where outp and outn are crossed."""
+    full, zero = by_name["full"], by_name["zero"]
+    return (full["outp"] - full["outn"] - zero["outp"] + zero["outn"]) / FULL_CODE
+
+
 def differential_lsb(by_name):
     """The die's own differential LSB, (V(511) - V(0)) / 511, from the array's readings."""
-    full, zero = by_name["full"], by_name["zero"]
-    lsb = (full["outp"] - full["outn"] - zero["outp"] + zero["outn"]) / FULL_CODE
+    lsb = signed_lsb(by_name)
     if not lsb > 0:
         raise ValueError(f"the differential LSB reads {lsb:.3g} V, not positive")
     return lsb
