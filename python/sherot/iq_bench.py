@@ -19,7 +19,6 @@ import numpy as np
 from . import model_bench, record, spectrum, units
 
 HOLD = model_bench.HOLD
-SELECT_EDGE = 1e-9
 CHANNELS = ("i", "q")
 COLUMNS = [f"{name}_{channel}" for channel in CHANNELS for name in model_bench.COLUMNS]
 CROSSED = {"outp": "outn", "outn": "outp", "outp_load": "outn_load", "outn_load": "outp_load",
@@ -51,7 +50,7 @@ def select_sources(rows):
             was, now = name in rows[index - 1][1], name in rows[index][1]
             if was == now:
                 continue
-            edge = model_bench.STEP_EDGE if index == last else SELECT_EDGE
+            edge = model_bench.STEP_EDGE if index == last else model_bench.EDGE
             points += [(index * HOLD, "{vddd}" if was else "0"), (index * HOLD + edge, "{vddd}" if now else "0")]
         text = " ".join(f"{time * 1e9:.3f}n {level}" for time, level in points)
         lines.append(f"vsel_{name} sel_source_{name} 0 pwl({text})")
