@@ -5,9 +5,10 @@ usage: python3 -m sherot.iq_bench MODEL
 Run by signoff for each corner and sample, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set. MODEL is the model's sample bench built by `make model`.
 
-The pair runs in one transient of the single channel's holds without its tone codes. The clock stays high, so
-every latch is open and the select lines reach the switches through the retiming, and unit k of both channels
-is selected in the same hold. The delay of the full-scale step is read from the select lines' edge. A channel
+The pair runs in one transient of the single channel's holds without its tone codes, through spice/sherot_iq.spice
+with a sherot_channel of the bench's own (bench/iq_blocks.inc) that drives each switch pair from its select line
+through 2 kOhm, and unit k of both channels is selected in the same hold. The delay of the full-scale step is read
+from the select lines' edge. A channel
 whose outputs are crossed reads a negative LSB and keeps its sign in every figure.
 """
 
@@ -18,7 +19,12 @@ import numpy as np
 
 from . import model_bench, record, spectrum, units
 
-HOLD = model_bench.HOLD
+# The shared bias recovers from a kick of both channels with a time constant near 360 ns, so each hold
+# is long enough for that to fade far below the readings' resolution.
+HOLD = 2e-6
+# Both channels' units sit on one bias, and the pair's holds resolve the output conductance to about 1 nS,
+# under which it is taken as 1 nS (1 GOhm); the readings printed are the model's.
+CONDUCTANCE_RESOLUTION = 1e-9
 CHANNELS = ("i", "q")
 COLUMNS = [f"{name}_{channel}" for channel in CHANNELS for name in model_bench.COLUMNS]
 CROSSED = {"outp": "outn", "outn": "outp", "outp_load": "outn_load", "outn_load": "outp_load",
@@ -98,13 +104,13 @@ def channel_waves(waves, channel):
 def channel_model(rows, times, waves):
     """(model parameters, signed differential LSB) of one channel. A channel whose outputs are crossed is
     modelled with its outputs named the other way round, and its LSB is negative."""
-    by_name = dict(zip((name for name, _ in rows), model_bench.readings(times, waves, len(rows))))
+    by_name = dict(zip((name for name, _ in rows), model_bench.readings(times, waves, len(rows), HOLD)))
     lsb = model_bench.signed_lsb(by_name)
     if not math.isfinite(lsb) or lsb == 0:
         raise ValueError(f"the differential LSB reads {lsb:.3g} V")
     if lsb < 0:
         waves = {CROSSED[name]: wave for name, wave in waves.items()}
-    model, _ = model_bench.parameters(rows, model_bench.readings(times, waves, len(rows)), times, waves)
+    model, _ = model_bench.parameters(rows, model_bench.readings(times, waves, len(rows), HOLD), times, waves, HOLD, CONDUCTANCE_RESOLUTION)
     return model, lsb
 
 
@@ -161,6 +167,7 @@ def figures(channels, averages):
         values[f"gain_error_{channel}_pct"] = 100 * (sum(model["currents"].values()) / units.FULL_SCALE - 1)
         values[f"time_constant_{channel}_ns"] = model["time_constant_ns"]
         values[f"delay_{channel}_ns"] = model["delay_ns"]
+        values[f"output_resistance_{channel}_mohm"] = model["output_resistance"] / 1e6
     return values
 
 

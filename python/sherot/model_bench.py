@@ -157,20 +157,20 @@ def read_blocks(path, stop, columns=COLUMNS):
     return times, {name: table[:, index + 1] for index, name in enumerate(columns)}
 
 
-def readings(times, waves, count):
+def readings(times, waves, count, hold=HOLD):
     """Every column at the close of each hold."""
-    closes = [(index + 1) * HOLD - 0.5e-9 for index in range(count)]
+    closes = [(index + 1) * hold - 0.5e-9 for index in range(count)]
     return [{name: float(np.interp(close, times, wave)) for name, wave in waves.items()} for close in closes]
 
 
-def settling(times, waves, start):
+def settling(times, waves, start, hold=HOLD):
     """Time constant and delay from the 10% and 90% crossings of the full-scale step starting at `start`."""
     difference = waves["outp"] - waves["outn"]
     before = float(np.interp(start, times, difference))
-    after = float(np.interp(start + HOLD - 0.5e-9, times, difference))
+    after = float(np.interp(start + hold - 0.5e-9, times, difference))
     if abs(after - before) < 0.1:
         raise ValueError(f"the full-scale step moves the output by {after - before:.3g} V only")
-    window = (times >= start) & (times <= start + HOLD)
+    window = (times >= start) & (times <= start + hold)
     span_times, span = times[window], (difference[window] - before) / (after - before)
 
     def crossing(level):
@@ -187,7 +187,7 @@ def settling(times, waves, start):
     return time_constant, delay
 
 
-def parameters(rows, values, times, waves):
+def parameters(rows, values, times, waves, hold=HOLD, resolution=0.0):
     """The model's parameters of this die, and the array's readings by hold name."""
     by_name = {name: value for (name, _), value in zip(rows, values)}
     zero, full = by_name["zero"], by_name["full"]
@@ -198,11 +198,14 @@ def parameters(rows, values, times, waves):
     shortfall = sum(alone[name]["current_p"] - zero["current_p"] for name in units.UNITS) - full["current_p"]
     lever = full["outp"] - sum(NOMINAL_WEIGHT[name] / FULL_CODE * alone[name]["outp"] for name in units.UNITS)
     conductance = shortfall / lever
+    # a reading inside the holds' resolution stands as that resolution
+    if abs(conductance) < resolution:
+        conductance = resolution
     if not conductance > 0:
         raise ValueError(f"the output conductance reads {conductance:.3g} S, not positive")
     currents = {name: alone[name]["current_p"] - zero["current_p"]
                 + conductance * NOMINAL_WEIGHT[name] / FULL_CODE * alone[name]["outp"] for name in units.UNITS}
-    time_constant, delay = settling(times, waves, (len(rows) - 1) * HOLD)
+    time_constant, delay = settling(times, waves, (len(rows) - 1) * hold, hold)
     model = {
         "currents": currents,
         "output_resistance": 1 / conductance,
