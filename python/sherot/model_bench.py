@@ -67,12 +67,13 @@ def code_units(code):
     return set(units.selection(code, rotation=True))
 
 
-def holds():
-    """(name, selected units) of each hold, in order. The codes climb, so that each step is small."""
+def holds(samples=STATIC_SAMPLES):
+    """(name, selected units) of each hold, in order: zero, every unit alone, the codes of the tone's `samples`,
+    full scale, zero again and the full-scale step. The codes climb, so that each step is small."""
     rows = [("zero", set())]
     rows += [(f"unit {name}", {name}) for name in units.UNITS]
     codes = units.tone_codes()
-    for sample in sorted(STATIC_SAMPLES, key=lambda sample: (codes[sample], sample)):
+    for sample in sorted(samples, key=lambda sample: (codes[sample], sample)):
         rows.append((f"sample {sample}", code_units(codes[sample])))
     every = set(units.UNITS)
     rows += [("full", every), ("zero again", set()), ("step", every)]
@@ -99,12 +100,15 @@ def gate_sources(rows):
             text = " ".join(f"{time * 1e9:.3f}n {level}" for time, level in points)
             lines.append(f"v{side}_{name} {side}_drive_{name} 0 pwl({text})")
             lines.append(f"r{side}_{name} {side}_drive_{name} {side}_{name} 2k")
-    start = last * HOLD
+    return lines + tick_source(last * HOLD)
+
+
+def tick_source(start):
+    """A source whose breakpoints keep the time step short over the settling window from `start`."""
     ticks = np.arange(0.0, SETTLING_WINDOW, SETTLING_POINTS) + start
-    lines.append("vtick tick 0 pwl(0 0 " + " ".join(f"{time * 1e9:.3f}n {index % 2}" for index, time in
-                                                    enumerate(ticks, 1)) + ")")
-    lines.append("rtick tick 0 1meg")
-    return lines
+    return ["vtick tick 0 pwl(0 0 " + " ".join(f"{time * 1e9:.3f}n {index % 2}" for index, time in
+                                                enumerate(ticks, 1)) + ")",
+            "rtick tick 0 1meg"]
 
 
 def deck(header, netlist, folder, rows):
@@ -135,8 +139,8 @@ def deck(header, netlist, folder, rows):
 COLUMNS = ["outp", "outn", "outp_load", "outn_load", "current_p", "current_n"]
 
 
-def read_blocks(path, stop):
-    """Time and the six columns of the blocks' record, which must reach the end of the run."""
+def read_blocks(path, stop, columns=COLUMNS):
+    """Time and the named columns of the blocks' record, which must reach the end of the run."""
     path = Path(path)
     if not path.is_file():
         raise record.RecordError(f"{path}: no such record")
@@ -145,28 +149,28 @@ def read_blocks(path, stop):
         table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
         raise record.RecordError(f"{path}: a line is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != 1 + len(COLUMNS) or not np.all(np.isfinite(table)):
-        raise record.RecordError(f"{path}: expected rows of {1 + len(COLUMNS)} finite numbers")
+    if table.ndim != 2 or table.shape[1] != 1 + len(columns) or not np.all(np.isfinite(table)):
+        raise record.RecordError(f"{path}: expected rows of {1 + len(columns)} finite numbers")
     times = table[:, 0]
     if np.any(np.diff(times) < 0) or times[-1] < stop * (1 - 1e-9):
         raise record.RecordError(f"{path}: the run ends at {times[-1]:.4g} s, before {stop:.4g} s")
-    return times, {name: table[:, index + 1] for index, name in enumerate(COLUMNS)}
+    return times, {name: table[:, index + 1] for index, name in enumerate(columns)}
 
 
-def readings(times, waves, count):
+def readings(times, waves, count, hold=HOLD):
     """Every column at the close of each hold."""
-    closes = [(index + 1) * HOLD - 0.5e-9 for index in range(count)]
+    closes = [(index + 1) * hold - 0.5e-9 for index in range(count)]
     return [{name: float(np.interp(close, times, wave)) for name, wave in waves.items()} for close in closes]
 
 
-def settling(times, waves, start):
+def settling(times, waves, start, hold=HOLD):
     """Time constant and delay from the 10% and 90% crossings of the full-scale step starting at `start`."""
     difference = waves["outp"] - waves["outn"]
     before = float(np.interp(start, times, difference))
-    after = float(np.interp(start + HOLD - 0.5e-9, times, difference))
+    after = float(np.interp(start + hold - 0.5e-9, times, difference))
     if abs(after - before) < 0.1:
         raise ValueError(f"the full-scale step moves the output by {after - before:.3g} V only")
-    window = (times >= start) & (times <= start + HOLD)
+    window = (times >= start) & (times <= start + hold)
     span_times, span = times[window], (difference[window] - before) / (after - before)
 
     def crossing(level):
@@ -183,7 +187,7 @@ def settling(times, waves, start):
     return time_constant, delay
 
 
-def parameters(rows, values, times, waves):
+def parameters(rows, values, times, waves, hold=HOLD, resolution=0.0):
     """The model's parameters of this die, and the array's readings by hold name."""
     by_name = {name: value for (name, _), value in zip(rows, values)}
     zero, full = by_name["zero"], by_name["full"]
@@ -194,11 +198,14 @@ def parameters(rows, values, times, waves):
     shortfall = sum(alone[name]["current_p"] - zero["current_p"] for name in units.UNITS) - full["current_p"]
     lever = full["outp"] - sum(NOMINAL_WEIGHT[name] / FULL_CODE * alone[name]["outp"] for name in units.UNITS)
     conductance = shortfall / lever
+    # a reading inside the holds' resolution stands as that resolution
+    if abs(conductance) < resolution:
+        conductance = resolution
     if not conductance > 0:
         raise ValueError(f"the output conductance reads {conductance:.3g} S, not positive")
     currents = {name: alone[name]["current_p"] - zero["current_p"]
                 + conductance * NOMINAL_WEIGHT[name] / FULL_CODE * alone[name]["outp"] for name in units.UNITS}
-    time_constant, delay = settling(times, waves, (len(rows) - 1) * HOLD)
+    time_constant, delay = settling(times, waves, (len(rows) - 1) * hold, hold)
     model = {
         "currents": currents,
         "output_resistance": 1 / conductance,
@@ -284,10 +291,15 @@ def run_blocks(header, netlist, folder):
     return model, by_name
 
 
+def signed_lsb(by_name):
+    """(V(511) - V(0)) / 511 from the array's readings, negative where outp and outn are crossed."""
+    full, zero = by_name["full"], by_name["zero"]
+    return (full["outp"] - full["outn"] - zero["outp"] + zero["outn"]) / FULL_CODE
+
+
 def differential_lsb(by_name):
     """The die's own differential LSB, (V(511) - V(0)) / 511, from the array's readings."""
-    full, zero = by_name["full"], by_name["zero"]
-    lsb = (full["outp"] - full["outn"] - zero["outp"] + zero["outn"]) / FULL_CODE
+    lsb = signed_lsb(by_name)
     if not lsb > 0:
         raise ValueError(f"the differential LSB reads {lsb:.3g} V, not positive")
     return lsb
