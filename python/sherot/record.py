@@ -51,3 +51,29 @@ def read_wave(path):
         times.append(time)
         values.append(value)
     return times, values
+
+
+def read_waves(path, count):
+    """Time and `count` value columns of a wrdata record of `count` vectors, which repeats the time before each
+    value; the times must agree and rise."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != 2 * count or not all(map(math.isfinite, values)):
+            raise RecordError(f"{path}:{number}: expected {2 * count} finite numbers, found {line.strip()!r}")
+        time = values[0]
+        if any(values[2 * k] != time for k in range(count)) or (times and time <= times[-1]):
+            raise RecordError(f"{path}:{number}: the times disagree or do not rise in {line.strip()!r}")
+        times.append(time)
+        for column, value in zip(columns, values[1::2]):
+            column.append(value)
+    return times, columns
