@@ -74,6 +74,9 @@ bench/convert_codes.inc: python/sherot/stimulus.py
 bench/convert_acc_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus convert_acc > $@
 
+bench/crosstalk_codes.inc: python/sherot/stimulus.py
+	$(PYTHON) -m sherot.stimulus crosstalk > $@
+
 bench/linearity_codes.inc: python/sherot/staircase.py
 	$(PYTHON) -m sherot.staircase > $@
 
