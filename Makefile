@@ -113,7 +113,12 @@ crossings: logic layout
 
 test: logic layout model
 	python3 -m pytest -q
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@# the converter's long single runs leave cores free, so the other configurations run beside it
+	mkdir -p build/ci && rm -f build/ci/sherot.status
+	status=0; \
+	( signoff run signoff/sherot.toml > build/ci/sherot.log 2>&1; echo $$? > build/ci/sherot.status ) & \
+	for config in $(filter-out signoff/sherot.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait; cat build/ci/sherot.log; [ "$$(cat build/ci/sherot.status)" = 0 ] || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -58,11 +58,11 @@ def reading(currents, chosen, load=4000.0, conductance=1 / 20e6):
 def channel_waves(currents, crossed=False):
     """Holds, times and waves of one channel: each hold's readings, and a 4 ns pole after 8 ns in the last."""
     rows = iq_bench.holds()
-    times = np.arange(0.0, len(rows) * model_bench.HOLD, 0.05e-9)
-    index = np.minimum((times / model_bench.HOLD).astype(int), len(rows) - 1)
+    times = np.arange(0.0, len(rows) * iq_bench.HOLD, 0.05e-9)
+    index = np.minimum((times / iq_bench.HOLD).astype(int), len(rows) - 1)
     values = [reading(currents, chosen) for _, chosen in rows]
     waves = {name: np.array([values[hold][name] for hold in index]) for name in model_bench.COLUMNS}
-    start = (len(rows) - 1) * model_bench.HOLD
+    start = (len(rows) - 1) * iq_bench.HOLD
     moved = np.clip(times - start - 8e-9, 0.0, None)
     share = np.where(times >= start, 1 - np.exp(-moved / 4e-9), 0.0)
     for name in model_bench.COLUMNS:
@@ -88,7 +88,7 @@ def test_a_crossed_channel_is_modelled_with_a_negative_lsb():
 
 def test_a_crossed_channel_gives_figures_that_fail_the_rows():
     in_phase, quadrature = (np.array(codes, float) - 255.5 for codes in iq_bench.tone())
-    model = {"currents": dict(units.NOMINAL), "time_constant_ns": 4.0, "delay_ns": 8.0}
+    model = {"currents": dict(units.NOMINAL), "time_constant_ns": 4.0, "delay_ns": 8.0, "output_resistance": 1e9}
     channels = {"i": (model, 1.0e-3), "q": (model, -1.0e-3)}
     values = iq_bench.figures(channels, {"i": 1e-3 * in_phase, "q": -1e-3 * quadrature})
     assert values["gain_match_pct"] == pytest.approx(-200)
@@ -107,7 +107,7 @@ def test_the_select_lines_move_with_the_holds():
     rows = [("zero", set()), ("on", {"top2"}), ("off", set()), ("step", set(units.UNITS))]
     lines = iq_bench.select_sources(rows)
     source = next(line for line in lines if line.startswith("vsel_top2 "))
-    hold = model_bench.HOLD * 1e9
+    hold = iq_bench.HOLD * 1e9
     assert source.endswith(f"pwl(0.000n 0 {hold:.3f}n 0 {hold + 10:.3f}n {{vddd}} {2 * hold:.3f}n {{vddd}} "
                            f"{2 * hold + 10:.3f}n 0 {3 * hold:.3f}n 0 {3 * hold + 0.2:.3f}n {{vddd}})")
     assert "rsel_top2_i sel_source_top2 sel_top2_i 2k" in lines
