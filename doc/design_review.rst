@@ -7,7 +7,7 @@ specification added case 10. A review of the first cut on the schematic, with sh
 each, added cases 11 to 17, and a review of the plan for the model, the array bench and the CI budget added
 cases 18 to 21. A review of the signed-off converter, with short runs at one corner each, added cases 22 to 27,
 a review of the plan for drawing every leaf added cases 28 and 29, and a review of the drawn leaves, with short
-runs at one corner each and a scan of the leaves' wells, labels and edges, added cases 30 to 39. A review of the plan for the work beyond the specification added case 40. Each case below
+runs at one corner each and a scan of the leaves' wells, labels and edges, added cases 30 to 39. A review of the plan for the work beyond the specification added cases 40 and 41. Each case below
 names the failing case, its severity, the fix taken into the plan, and the test or run of the project that covers
 it. Every covering part is built, and the row of case 40 is not met at slow.
 
@@ -334,3 +334,14 @@ it. Every covering part is built, and the row of case 40 is not met at slow.
        of 20 misses it about one time in three. Three attempts are recorded in the failure note "Idle tone of
        accumulated rotation over its row at slow", and none was taken.
      - model bench's idle_tone_dbfs, row idle_tone (at most -50 dBFS, every die at every corner)
+   * - 41
+     - A linear gradient puts a gain difference of the gradient times the distance between the two channels'
+       centroids into the I/Q pair's gain match, mirrored or not. At 0.1% per 10 um and 64 to 80 um apart that
+       is 0.64 to 0.80%, which with the random 0.55% misses the 1% budget, while the model, with no gradient,
+       passes.
+     - misleads
+     - The gradient is stated as 1% per mm, from the drawn centroids. layout/sherot_iq.py finds each channel's
+       77 current-source fingers in the drawn pair and puts their centroids 71.79 um apart, which gives 0.072%
+       at 1% per mm, under the 0.1% at which the channels' fingers would share one centroid. The script stops the
+       build where the figure exceeds 0.1%.
+     - datasheet figure from the drawn layout (make layout)

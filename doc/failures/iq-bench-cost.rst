@@ -15,5 +15,9 @@ only 10% of the iterations, and reading the holds as a DC sweep took 7923 iterat
 Fix
 ---
 
-None yet. The 20 dies of a corner take about 28 minutes of CPU, which a budget for the pair must allow for,
-or the holds must be read with fewer switching events.
+The bench stands a sherot_channel of its own in for the product's (bench/iq_blocks.inc): the core and low
+cells with each switch pair driven from its select line through 2 kOhm, while spice/sherot_iq.spice still wires
+the bias, both channels and their outputs. The retiming's 34 latches and drivers leave the deck, and a sample
+takes about 24 s of CPU at tt (`signoff sim signoff/sherot_iq.toml iq_model --corner tt --samples 2`, 47 s of
+user time for two samples), still over the 10 s budget. The 2 us holds (failure note "Pair model bench stalls on
+some dies") cost little, because a quiet hold takes few time points.

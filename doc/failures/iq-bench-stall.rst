@@ -16,5 +16,11 @@ four drivers and two cores move together on the one bias.
 Fix
 ---
 
-None yet. The select lines now move with 10 ns edges, which cut the stalls from 3 to 1 in 20 dies at tt, and
-the stopped die fails its rows. The rows of the pair's model bench stay unmet until no die stops.
+The retiming left the bench (failure note "Pair model bench over its CPU budget"), so the select lines now reach
+the switches through the bench's own 2 kOhm drives, as in the single channel's model bench, and no driver
+switches. The holds grew from 150 ns to 2 us as well: the shared bias recovers from a kick of both channels with a
+time constant near 360 ns (failure note "Crosstalk of the pair through the shared bias"), and at 150 ns the
+readings took that tail into the output conductance, which read 9 to 12 MOhm. With 2 us holds the conductance
+reads -2.7 to +1.2 nS over the 60 dies of the CI run of commit d76e4e3, inside the holds' resolution, and
+the bench takes 5 nS (200 MOhm) for any reading within 5 nS. At 1 nS, 10 of the 60 dies stopped the bench. Whether any die still stops
+is given by the CI run.

@@ -22,9 +22,9 @@ from . import model_bench, record, spectrum, units
 # The shared bias recovers from a kick of both channels with a time constant near 360 ns, so each hold
 # is long enough for that to fade far below the readings' resolution.
 HOLD = 2e-6
-# Both channels' units sit on one bias, and the pair's holds resolve the output conductance to about 1 nS,
-# under which it is taken as 1 nS (1 GOhm); the readings printed are the model's.
-CONDUCTANCE_RESOLUTION = 1e-9
+# The pair's holds read the output conductance within about 3 nS of zero (-2.7 to +1.2 nS over 60 dies), so a
+# reading inside 5 nS is taken as 5 nS (200 MOhm), which moves a code by under 2e-5 of full scale.
+CONDUCTANCE_RESOLUTION = 5e-9
 CHANNELS = ("i", "q")
 COLUMNS = [f"{name}_{channel}" for channel in CHANNELS for name in model_bench.COLUMNS]
 CROSSED = {"outp": "outn", "outn": "outp", "outp_load": "outn_load", "outn_load": "outp_load",

@@ -28,6 +28,19 @@ sherot_macro (drawn, 125.6 x 114.1 um)
 outp, outn --> next stage (1 pF each, in the testbench)
 ```
 
+The I/Q pair, sherot_iq, places one bias and two channels (i and q) with their own loads, logic instances and
+codes. The channels share iref, clk and the bias lines.
+
+```
+code_i[8:0] --> sherot_logic --> sel_*_i --+
+code_q[8:0] --> sherot_logic --> sel_*_q --+--> sherot_iq_macro (drawn, 126.8 x 214.9 um)
+                                                  sherot_iq
+                                                    sherot_bias <-- iref; vbp, vbpc to both channels
+                                                    sherot_channel i --> outp_i, outn_i
+                                                    sherot_channel q --> outp_q, outn_q
+                                                  sherot_load i, sherot_load q
+```
+
 Every analog leaf (sherot_bias, sherot_core, sherot_lsb, sherot_latch, sherot_driver, sherot_clkbuf and
 sherot_load) is drawn, and the leaves are placed into one analog macro, sherot_macro, which passes DRC and LVS
 as a whole and comes with an abstract LEF view for place and route. The benches simulate the netlists extracted
