@@ -33,6 +33,9 @@ $(MODEL): $(MODEL_SOURCES)
 	verilator --binary --timing -O3 -Wno-fatal -Wno-ZERODLY --top-module sherot_model_bench \
 		--Mdir build/model $(MODEL_SOURCES) > /dev/null
 
+# the leaves alone, which the converter's configuration reads
+leaves: $(LEAVES:%=build/gds/%.gds)
+
 layout: $(GDS) $(MACROS:%=build/lef/%.lef) $(MACROS:%=build/lvs/%.spice)
 
 # a macro's abstract view for an integrator's place and route, written by Magic from the GDS
@@ -123,4 +126,4 @@ test: logic layout model
 clean:
 	rm -rf build
 
-.PHONY: all logic model layout pictures convert flow curves crossings test clean
+.PHONY: all logic model leaves layout pictures convert flow curves crossings test clean

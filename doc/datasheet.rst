@@ -741,6 +741,134 @@ The areas are those that ``make layout`` prints for each cell's bounding box.
 The bias has no amplifier and no self-biased branch, and its one local loop has a DC gain far below unity, so it
 needs neither compensation nor start-up.
 
+I/Q pair
+--------
+
+sherot_iq holds one bias and two channels, i and q, each with its own retiming, core, low cells and load. The
+two channels share the iref and clk pins and the bias lines vbp and vbpc, which feed 154 fingers. Each channel
+takes its own code from its own logic instance (code_i, code_q), and the two logic instances share clk, rst_n,
+dem_en and dem_acc. Because the bias is shared, the reference pair's error, which sets each die's gain, is
+common to both channels, and the gain match rests on each channel's fingers and loads.
+
+.. code-block:: text
+
+   code_i[8:0] --> sherot_logic --> sel_*_i --+
+   code_q[8:0] --> sherot_logic --> sel_*_q --+--> sherot_iq_macro
+                                              |     sherot_iq
+                                              |       sherot_bias <-- iref; vbp, vbpc to both channels
+                                              |       sherot_channel i --> outp_i, outn_i
+                                              |       sherot_channel q --> outp_q, outn_q
+                                              |     sherot_load i, sherot_load q
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Macro pin
+     - Edge
+     - Function
+   * - vdda
+     - bottom
+     - analog supply
+   * - vssa
+     - right
+     - analog ground
+   * - iref
+     - right
+     - reference current, 2 uA, shared by both channels
+   * - clk
+     - left
+     - sample clock, one column to both clock buffers
+   * - sel_top0_i to sel_lsb2_i
+     - bottom
+     - channel i's 17 select lines
+   * - sel_top0_q to sel_lsb2_q
+     - top
+     - channel q's 17 select lines
+   * - outp_i, outn_i, outp_q, outn_q
+     - right
+     - each channel's outputs across its own loads
+
+The drawn pair, sherot_iq_macro, is 126.8 x 214.9 um (27,241 um2). Channel i and its load stand as in the
+converter's macro with the bias above the core, and channel q with its load is the mirror image about a line
+through the middle of the bias, so the two finger arrays face each other across it. vbp and vbpc run from core
+to core on straight Metal3 lines past the bias. The macro passes DRC and LVS (1509 devices, 42 ports), and its
+abstract view is build/lef/sherot_iq_macro.lef. On the macro's flat extraction each channel's differential LSB
+reads 1.011 mV at tt, 1.104 mV at slow and 0.918 mV at fast on both channels (bench/iq_macro_lsb.sp,
+signoff/sherot_iq_macro.toml, extracted layout, run of commit 041b928).
+
+The kit's mismatch does not model a linear gradient, which changes the gain match by the gradient times the
+distance between the channels' centroids. The centroids of each channel's 77 current-source fingers lie 71.79 um
+apart on one vertical line (printed by layout/sherot_iq.py from the drawn layout), so a gradient of 1% per mm
+gives a gain difference of 0.072%. That is under 0.1%, so the channels keep separate centroids.
+
+.. image:: sherot_iq_macro.png
+
+The pair's figures below come from signoff/sherot_iq.toml in the .ci/run of commit 69da2b9 on a clean clone, each
+row the project's own. The model bench runs one die's bias, both channels and both loads on the extracted leaves
+in one transient through the pair's schematic, reading unit k of both channels in the same hold, and then each
+channel's real-number model with its own logic on a complex tone (i = cos, q = sin, -1 dBFS, 193 cycles in 4096
+samples, LW-DEM). Its bench stands in its own channel that drives each switch pair from its select line, so the
+retiming is left out of that deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Figure (source)
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Gain match, i's differential gain over q's less one, largest of 20 dies (model bench, extracted leaves)
+     - within 1%
+     - 0.44%
+     - 0.48%
+     - 0.42%
+   * - Image rejection, worst of 20 dies (model)
+     - at least 45 dBc
+     - 54.5 dBc
+     - 53.8 dBc
+     - 55.0 dBc
+   * - SFDR of i and of q, worst of 20 dies (model)
+     - at least 55 dBc
+     - 63.7, 63.4 dBc
+     - 62.7, 62.3 dBc
+     - 64.4, 64.1 dBc
+   * - Crosstalk, largest shift of the held channel's period average (crosstalk bench, extracted leaves)
+     - at most 0.01 LSB
+     - 0.0335 LSB (missed)
+     - 0.0361 LSB (missed)
+     - 0.0499 LSB (missed)
+   * - Crosstalk, largest difference inside a period (same bench, printed)
+     -
+     - 0.16 LSB
+     - 0.11 LSB
+     - 0.30 LSB
+   * - Conversion of i and q, 64 samples, and the pair's analog power
+     - at most 1 LSB
+     - not built
+     -
+     -
+
+The gain match is the random part alone, because the two channels share the reference pair. The linear
+gradient adds the 0.072% per 1% per mm given above.
+
+The two channels share vbp and vbpc, so a channel that steps between mid-scale and either end of its range moves
+its cascodes' drains by about 128 mV and kicks both lines, which recover with a time constant near 360 ns. The
+shift moves every finger of the other channel by the same fraction, which cancels between its outputs at
+mid-scale and counts fully at codes 0 and 511. The crosstalk bench therefore holds one channel at 511 (q) or 0
+(i) while the other steps 0 and 511 in turn for 16 periods from mid-scale and back, and the held channel's
+period average moves by up to 0.05 LSB, five times the project's limit of 0.01 LSB. A channel held at mid-scale
+moves by about 1e-4 LSB, and the bench reads under 0.0004 LSB with both channels held (hand runs at commit
+0e9448d). Ideal capacitors of 5 and 20 pF from each line to vdda gave 0.021 and 0.012 LSB at tt, because
+decoupling spreads the shift over more periods and leaves its sum, so it was not added. The row stands open
+(failure note "Crosstalk of the pair through the shared bias").
+
+The pair's convert bench is not built. It needs two logic instances in d_cosim in one run, and ngspice 45 stops
+with a segmentation fault when one run holds two d_cosim instances of one library, so the pair's conversion on
+transistors and its analog power are not measured. Each channel converts as the single converter does.
+
 Known limits
 ------------
 
@@ -763,7 +891,9 @@ Known limits
   outside CI (doc/crossings.rst, ``make crossings`` at commit a7af5b4, every leaf extracted). The driver,
   headroom, model, latch race and full-scale benches met all 150 figures at 15 crossings, the model bench with
   one die without mismatch.
-- signoff/pending lists the idle tone at slow as open, and no row of the specification.
+- The I/Q pair's crosstalk row (0.01 LSB) is not met, and the pair's convert bench is not built; see "I/Q pair".
+- signoff/pending lists the idle tone at slow, the pair's crosstalk and the pair's two conversion rows as open,
+  and no row of the specification.
 
 The plots are drawn by ``python3 -m sherot.curves`` (python/sherot/curves.py) from the records of the same CI
 run, and the pictures of the layouts by layout/plot.py (``make pictures``).
