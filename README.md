@@ -119,8 +119,21 @@ doc/datasheet.rst, gives the same figures as a reference manual.
 | idle_tone (own row) | model.idle_tone_dbfs, worst of 20 dies | at most -50 dBFS | -50.78 dBFS | -49.72 dBFS (missed, open) | -51.53 dBFS | model |
 | noise_estimate (stretch, no limit) | noise.noise_uv, code 256, 1 kHz to 2 MHz | | 29.7 uV | 29.9 uV | 28.9 uV | extracted, .noise estimate |
 | macro_settling (sherot_macro.toml, own row) | settling.error_lsb | at most 0.5 LSB | 0.0023 LSB | 0.0052 LSB | 0.0018 LSB | extracted macro |
+| gain_match (sherot_iq.toml, own row) | iq_model.gain_match_pct, largest of 20 dies | -1 to 1% | 0.44% | 0.48% | 0.42% | pair model bench, extracted leaves |
+| image_rejection (sherot_iq.toml, own row) | iq_model.image_rejection_dbc, worst of 20 dies | at least 45 dBc | 54.53 dBc | 53.81 dBc | 55.00 dBc | model |
+| sfdr_i, sfdr_q (sherot_iq.toml, own rows) | iq_model.sfdr_i_dbc, sfdr_q_dbc, worst of 20 dies | at least 55 dBc | 63.72, 63.37 dBc | 62.70, 62.26 dBc | 64.41, 64.11 dBc | model |
+| image_rejection_two_dies (sherot_iq.toml, own row, target of a fault) | iq_model.image_rejection_dbc, dies 1 and 2 | at least 45 dBc | 66.81 dBc | | | model |
+| crosstalk (sherot_iq.toml, own row) | crosstalk.crosstalk_lsb | at most 0.01 LSB | 0.0335 LSB (missed, open) | 0.0361 LSB (missed, open) | 0.0499 LSB (missed, open) | pair schematic, extracted leaves |
+| crosstalk_peak (sherot_iq.toml, stretch, no limit) | crosstalk.peak_lsb | | 0.163 LSB | 0.106 LSB | 0.298 LSB | pair schematic, extracted leaves |
+| conversion_i, conversion_q (sherot_iq.toml, own rows, tt) | convert_iq.max_error_lsb_i, _q | at most 1.0 LSB | not built (open) | | | |
+| iq_macro_lsb_i, iq_macro_lsb_q (sherot_iq_macro.toml, own rows) | lsb.lsb_i_mv, lsb_q_mv | 0.85 to 1.20 mV | 1.011, 1.011 mV | 1.104, 1.104 mV | 0.918, 0.918 mV | extracted pair macro |
 
-All six planted faults were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
+The pair's rows (sherot_iq.toml and sherot_iq_macro.toml) come from the .ci/run of commit 69da2b9 on a clean
+clone, where sherot_iq.toml ended in SIGNOFF OPEN (crosstalk and the two conversion rows) and
+sherot_iq_macro.toml in SIGNOFF PASS. Its planted fault iq_crossed_q (q's outputs crossed in
+spice/sherot_iq.spice) was caught by image_rejection_two_dies in the same run.
+
+All six planted faults of the converter were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
 (spurs_two_dies; the core's schematic and layout script are patched together and the GDS is rebuilt),
 fault_logic_wrap8 and fault_acc_wrap8 (logic_bench; the rotator, and the accumulated rotation's sums, wrap
 modulo 8), in sherot_core.toml fault_layout_trunk (lvs), and in sherot_macro.toml
@@ -234,42 +247,53 @@ carry the same loads.
 
 ## CPU time
 
-The whole .ci/run of commit 6829756 took 18 minutes 0 s of wall time on 8 cores and 5,417 CPU-seconds (90
+The whole .ci/run of commit 69da2b9 took 24 minutes 1 s of wall time on 8 cores and 8,336 CPU-seconds (139
 minutes, user and system time of every process it started, from `/usr/bin/time -v`), with no other simulation
-on the machine: the builds, the Python tests, all seven configurations with every bench, corner, sample and
-fault, and the flow. That is above the hour that the CI budget aims at. The CI run of commit 3d4281a, before the
-accumulated rotation, took 18 minutes 38 s and 5,185 CPU-seconds. The convert deck's breakpoints (failure note
-"Convert run stopped after a driver's switching") took convert from 2,222 s of analysis in the CI run of commit
-21dd153 to 1,345 s, the macro's configuration added 339 s of analysis and about 35 s of wall time for its DRC,
-LVS, extraction, LEF and fault, and the accumulated rotation added the convert_acc and noise benches and nine
-more model records a die. On a 2-core machine the same work takes about 45 minutes plus the longest single run
-(convert at slow, about 8.5 minutes), inside CI's two hours.
+on the machine. That is more than twice the hour that the CI budget aims at. `make test` now runs
+signoff/sherot.toml beside the other configurations, because its long single convert runs leave cores free, and
+the two lanes together keep the wall time inside 30 minutes where one after another would take about 38. The
+sharing of cores also inflates the CPU time: convert's analysis took 2,220 s against 1,345 s when the
+configurations ran one after another (CI run of commit 6829756, 18 minutes 0 s and 5,417 CPU-seconds). The I/Q
+pair added 2,691 s of analysis for its model bench (45 s a die, against the plan's 10 s; failure note "Pair model
+bench over its CPU budget"), 1,216 s for the crosstalk bench and 206 s for the pair macro's LSB deck. On a
+2-core machine the same work takes about 70 minutes plus the longest single run, inside CI's two hours.
 
-The table gives each bench's ngspice analysis time summed over its runs in the CI run of commit 6829756, with up
-to 8 processes sharing the cores, beside the CI run of commit 21dd153.
+The last .ci/run, of commit 4497237 on a clean clone, ended with exit 0 in 20 minutes 56 s and 7,384
+CPU-seconds: SIGNOFF PASS for seven configurations, and SIGNOFF OPEN for sherot (idle_tone) and sherot_iq
+(crosstalk and the two conversion rows), each open row listed in signoff/pending, with every planted fault
+caught. That commit differs from 69da2b9 in the idle_tone row's attempt records, the seven-finger fault's build
+and the documents.
 
-| Bench | Runs in CI | Analysis time, CI run of 6829756 (s) | Analysis time, CI run of 21dd153 (s) |
-|---|---|---|---|
-| convert | tt, slow, fast | 1,345 | 2,222 |
-| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 564 | 545 |
-| model | 20 samples at each of tt, slow and fast; ngspice only, the model's 12 records a die add about 3 to 4 s of Verilator CPU | 503 (8.4 a sample) | 511 (8.5 a sample) |
-| linearity | tt, slow, fast | 426 | 382 |
-| agreement | tt: the convert deck and the model bench's blocks | 351 | 580 |
-| macro settling (sherot_macro.toml) | tt, slow, fast, on the extracted macro | 339 | |
-| headroom | tt, slow, fast | 258 | 266 |
-| convert_acc | tt, 64 samples with accumulated rotation | 197 | |
-| fullscale | tt, slow, fast | 158 | 169 |
-| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 114 | 128 |
-| driver | tt, slow, fast | 85 | 80 |
-| slice (sherot_retiming.toml) | tt, slow, fast | 74 | 53 |
-| noise | tt, slow, fast | 30 | |
-| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 14 | 10 |
-| latch_race | slow | (its deck prints no analysis time) | |
-| logic | once, Icarus, and once for each of its two faults | about 3 of process CPU a run | |
-| flow | once, OpenROAD-flow-scripts with 2 cores | about 137 of process CPU (hand run beside a second flow) | |
+The table gives each bench's ngspice analysis time summed over its runs in the CI run of commit 69da2b9, with
+two configurations sharing the 8 cores, beside the CI runs of commits 6829756 and 21dd153, which ran one
+configuration at a time.
 
-Summed over every bench, corner, sample and fault of the run of 6829756, ngspice's analysis time was 4,457 s,
-against 4,947 s in the run of 21dd153.
+| Bench | Runs in CI | Analysis time, CI run of 69da2b9 (s) | Analysis time, CI run of 6829756 (s) | Analysis time, CI run of 21dd153 (s) |
+|---|---|---|---|---|
+| convert | tt, slow, fast | 2,220 | 1,345 | 2,222 |
+| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 755 | 564 | 545 |
+| model | 20 samples at each of tt, slow and fast; ngspice only, the model's 12 records a die add about 3 to 4 s of Verilator CPU | 1,012 (16.9 a sample) | 503 (8.4 a sample) | 511 (8.5 a sample) |
+| linearity | tt, slow, fast | 631 | 426 | 382 |
+| agreement | tt: the convert deck and the model bench's blocks | 361 | 351 | 580 |
+| macro settling (sherot_macro.toml) | tt, slow, fast, on the extracted macro | 325 | 339 | |
+| headroom | tt, slow, fast | 262 | 258 | 266 |
+| convert_acc | tt, 64 samples with accumulated rotation | 222 | 197 | |
+| fullscale | tt, slow, fast | 285 | 158 | 169 |
+| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 123 | 114 | 128 |
+| driver | tt, slow, fast | 84 | 85 | 80 |
+| slice (sherot_retiming.toml) | tt, slow, fast | 80 | 74 | 53 |
+| noise | tt, slow, fast | 34 | 30 | |
+| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 0 (its build stopped in that run; commit 4497237 builds the leaves alone) | 14 | 10 |
+| latch_race | slow | (none printed) | (its deck prints no analysis time) | |
+| logic | once, Icarus, and once for each of its two faults | about 3 of process CPU a run | about 3 of process CPU a run | |
+| flow | once, OpenROAD-flow-scripts with 2 cores | not measured apart | about 137 of process CPU (hand run beside a second flow) | |
+| iq_model (sherot_iq.toml) | 20 samples at each of tt, slow and fast, the pair's blocks and two model records a die | 2,691 (44.9 a sample) | | |
+| crosstalk (sherot_iq.toml) | tt, slow, fast, two runs each | 1,216 | | |
+| lsb (sherot_iq_macro.toml) | tt, slow, fast, on the extracted pair macro | 206 | | |
+| fault iq_crossed_q | dies 1 and 2 of the pair's model bench at tt on the patched copy | 38 | | |
+
+Summed over every bench, corner, sample and fault, ngspice's analysis time was 10,545 s in the run of 69da2b9,
+4,457 s in the run of 6829756 and 4,947 s in the run of 21dd153.
 
 The convert deck run alone on an otherwise idle machine took 364, 505 and 388 CPU-seconds at tt, slow and fast
 (`/usr/bin/time` of `signoff sim`, hand runs at commit 2e28326). Each small configuration was run alone with
