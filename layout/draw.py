@@ -103,6 +103,15 @@ class Drawing:
                 found.append(box)
         return found
 
+    def track_end(self, index, labels, net):
+        """The right end of the one Metal2 track under a cell's label, in the cell's own coordinates."""
+        x, y = labels[net]
+        tracks = self.boxes(index, METAL2, x=x, y=y)
+        if len(tracks) != 1:
+            cell = self.layout.cell(index).name
+            sys.exit(f"{self.name}: {len(tracks)} Metal2 shapes under the {net} label of {cell}")
+        return tracks[0].right
+
     def label(self, text, x, y, layer=METAL2_LABEL):
         self.top.shapes(self.layout.layer(*layer)).insert(db.Text(text, db.Trans(x, y)))
 

@@ -54,15 +54,6 @@ def fingers(index):
     return found
 
 
-def track_end(name, net, x_offset):
-    """The right end of the Metal2 track under a cell's label."""
-    x, y = labels[name][net]
-    tracks = drawing.boxes(cells[name], METAL2, x=x, y=y)
-    if len(tracks) != 1:
-        sys.exit(f"sherot_iq_macro: {len(tracks)} Metal2 shapes under {name}'s {net} label")
-    return tracks[0].right + x_offset
-
-
 # bias over channel i's core as in the single macro, channel q mirrored over the bias
 core_top = channel["vbp"][1] + 100
 bias_x = channel["vbp"][0] + 5000
@@ -168,13 +159,14 @@ trunk_low = min(b.bottom for b in drawing.boxes(cells["channel"], METAL2, x=vdda
 box(METAL2, vdda_trunk - 250, bottom, vdda_trunk + 250, trunk_low + 300)
 box(METAL2, vdda_trunk - 250, channel["vdda"][1], vdda_trunk + 250, mirror_y - channel["vdda"][1])
 bias_vdda = bias_y + labels["bias"]["vdda"][1]
-box(METAL2, track_end("bias", "vdda", bias_x) - 300, bias_vdda - 100, vdda_trunk + 250, bias_vdda + 100)
+vdda_end = drawing.track_end(cells["bias"], labels["bias"], "vdda") + bias_x
+box(METAL2, vdda_end - 300, bias_vdda - 100, vdda_trunk + 250, bias_vdda + 100)
 label("vdda", vdda_trunk, bottom + 100)
 
 # vssa: the bias's track on Metal4 to a column joining the two channels' trunks, labelled on i's load rail
 x, y = labels["bias"]["vssa"]
 y += bias_y
-tap_x = track_end("bias", "vssa", bias_x) - 300
+tap_x = drawing.track_end(cells["bias"], labels["bias"], "vssa") + bias_x - 300
 stack("Metal2", "Metal4", tap_x, y)
 box(METAL4, tap_x - 250, y - 250, vssa_trunk + 250, y + 250)
 trunk_top = channel["vssa"][1]

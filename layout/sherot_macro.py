@@ -27,15 +27,6 @@ def at(name, net, x_offset, y_offset):
     return x + x_offset, y + y_offset
 
 
-def track_end(name, net, x_offset):
-    """The right end of the Metal2 track under a cell's label."""
-    x, y = labels[name][net]
-    tracks = drawing.boxes(cells[name], METAL2, x=x, y=y)
-    if len(tracks) != 1:
-        sys.exit(f"sherot_macro: {len(tracks)} Metal2 shapes under {name}'s {net} label")
-    return tracks[0].right + x_offset
-
-
 # channel at the origin, the bias over the core, the load beside the channel's trunks
 place(cells["channel"], 0, 0)
 core_top = channel["vbp"][1] + 100
@@ -84,12 +75,13 @@ label("iref", x, top - 100, METAL3_LABEL)
 x, y = channel["vdda"]
 box(METAL2, x - 250, y, x + 250, top)
 bias_vdda = bias_y + labels["bias"]["vdda"][1]
-box(METAL2, track_end("bias", "vdda", bias_x) - 300, bias_vdda - 100, x + 250, bias_vdda + 100)
+vdda_end = drawing.track_end(cells["bias"], labels["bias"], "vdda") + bias_x
+box(METAL2, vdda_end - 300, bias_vdda - 100, x + 250, bias_vdda + 100)
 label("vdda", x, top - 100)
 
 # vssa: the bias's vssa track on Metal4 down to the channel's trunk, and the load's rail out to the right edge
 x, y = at("bias", "vssa", bias_x, bias_y)
-tap_x = track_end("bias", "vssa", bias_x) - 300
+tap_x = drawing.track_end(cells["bias"], labels["bias"], "vssa") + bias_x - 300
 trunk_top = channel["vssa"][1]
 stack("Metal2", "Metal4", tap_x, y)
 box(METAL4, tap_x - 250, y - 250, vssa_trunk + 250, y + 250)
