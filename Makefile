@@ -1,5 +1,7 @@
 RTL := rtl/sherot_logic.sv rtl/sherot_cosim.sv
 LOGIC_LIB := build/logic/sherot_cosim.so
+IQ_RTL := rtl/sherot_logic.sv rtl/sherot_iq_cosim.sv
+IQ_LOGIC_LIB := build/logic_iq/sherot_iq_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 PYTHON := PYTHONPATH=python python3
@@ -13,7 +15,7 @@ MODEL_SOURCES := model/sherot_model_bench.sv model/sherot_model.sv rtl/sherot_lo
 
 all: logic layout model
 
-logic: $(LOGIC_LIB)
+logic: $(LOGIC_LIB) $(IQ_LOGIC_LIB)
 
 # vlnggen names its library after a .v source only, so a .sv build
 # comes out as .so and is renamed. ngspice exits 0 even when verilator
@@ -23,6 +25,13 @@ $(LOGIC_LIB): $(RTL)
 	mkdir -p build/logic
 	cd build/logic && ngspice vlnggen -- -Wall --top-module sherot_cosim $(abspath $(RTL)) < /dev/null
 	mv build/logic/.so $@
+
+# the pair's two logic blocks in one library, built the same way
+$(IQ_LOGIC_LIB): $(IQ_RTL)
+	rm -rf build/logic_iq
+	mkdir -p build/logic_iq
+	cd build/logic_iq && ngspice vlnggen -- -Wall --top-module sherot_iq_cosim $(abspath $(IQ_RTL)) < /dev/null
+	mv build/logic_iq/.so $@
 
 model: $(MODEL)
 
@@ -88,6 +97,9 @@ bench/convert_codes.inc: python/sherot/stimulus.py
 
 bench/convert_acc_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus convert_acc > $@
+
+bench/convert_iq_codes.inc: python/sherot/stimulus.py
+	$(PYTHON) -m sherot.stimulus convert_iq > $@
 
 bench/crosstalk_codes.inc: python/sherot/stimulus.py
 	$(PYTHON) -m sherot.stimulus crosstalk > $@

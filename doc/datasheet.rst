@@ -845,9 +845,14 @@ retiming is left out of that deck.
      - 0.16 LSB
      - 0.11 LSB
      - 0.30 LSB
-   * - Conversion of i and q, 64 samples, and the pair's analog power
+   * - Conversion of i and q, largest settled-sample error from a fitted line, 64 samples (convert bench, extracted leaves, tt)
      - at most 1 LSB
-     - not built
+     - 0.056, 0.030 LSB
+     -
+     -
+   * - Analog power of the pair, bias and both channels (same bench, tt)
+     -
+     - 169.2 uW
      -
      -
 
@@ -865,9 +870,12 @@ moves by about 1e-4 LSB, and the bench reads under 0.0004 LSB with both channels
 decoupling spreads the shift over more periods and leaves its sum, so it was not added. The row stands open
 (failure note "Crosstalk of the pair through the shared bias").
 
-The pair's convert bench is not built. It needs two logic instances in d_cosim in one run, and ngspice 45 stops
-with a segmentation fault when one run holds two d_cosim instances of one library, so the pair's conversion on
-transistors and its analog power are not measured. Each channel converts as the single converter does.
+The pair's convert bench runs both channels on transistors with their logic in d_cosim, a coded cosine of 7 cycles
+in 64 samples on i and the sine on q, LW-DEM. Both logic blocks are compiled into one library
+(rtl/sherot_iq_cosim.sv), because ngspice's Verilator shim keeps its state in the library and one run cannot hold
+two instances of it (failure note "Pair convert bench and the d_cosim shim"). The pair's analog power, 169.2 uW
+at tt, is under twice the single converter's 86.6 uW, since the bias is shared. With the accumulated rotation on,
+the logic of each channel adds the 19.4 uW given above.
 
 Known limits
 ------------
@@ -891,9 +899,8 @@ Known limits
   outside CI (doc/crossings.rst, ``make crossings`` at commit a7af5b4, every leaf extracted). The driver,
   headroom, model, latch race and full-scale benches met all 150 figures at 15 crossings, the model bench with
   one die without mismatch.
-- The I/Q pair's crosstalk row (0.01 LSB) is not met, and the pair's convert bench is not built; see "I/Q pair".
-- signoff/pending lists the idle tone at slow, the pair's crosstalk and the pair's two conversion rows as open,
-  and no row of the specification.
+- The I/Q pair's crosstalk row (0.01 LSB) is not met; see "I/Q pair".
+- signoff/pending lists the idle tone at slow and the pair's crosstalk as open, and no row of the specification.
 
 The plots are drawn by ``python3 -m sherot.curves`` (python/sherot/curves.py) from the records of the same CI
 run, and the pictures of the layouts by layout/plot.py (``make pictures``).

@@ -145,3 +145,46 @@ def test_fit_acc_refuses_the_128_sample_record(tmp_path):
     values = LSB_VOLTS * np.array(stimulus.coded_sine(), float)
     with pytest.raises(record.RecordError, match="128 rows, expected 64"):
         measure.fitted_error_acc(sine_record(tmp_path, values))
+
+
+def pair_record(tmp_path, values_i, values_q, shift=0.0):
+    rows = [
+        f" {240e-9 + 250e-9 * k:.12e} {value_i:.12e} {240e-9 + 250e-9 * k + shift:.12e} {value_q:.12e}\n"
+        for k, (value_i, value_q) in enumerate(zip(values_i, values_q))
+    ]
+    path = tmp_path / "samples.txt"
+    path.write_text("".join(rows))
+    return path
+
+
+def pair_values():
+    codes = stimulus.iq_codes()
+    return {channel: 0.01 + LSB_VOLTS * np.array(codes[channel], float) for channel in "iq"}
+
+
+def test_fit_iq_reads_each_channel_apart(tmp_path, capsys):
+    values = pair_values()
+    values["i"][5] += 0.3 * LSB_VOLTS
+    values["q"][11] -= 0.7 * LSB_VOLTS
+    assert measure.main(["fit_iq", str(pair_record(tmp_path, values["i"], values["q"]))]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["max_error_lsb_i"]) == pytest.approx(0.3, abs=0.05)
+    assert float(figures["max_error_lsb_q"]) == pytest.approx(0.7, abs=0.05)
+
+
+def test_fit_iq_takes_no_channel_for_the_other(tmp_path):
+    values = pair_values()
+    errors = measure.fitted_errors_iq(pair_record(tmp_path, values["q"], values["i"]))
+    assert errors["i"] > 100 and errors["q"] > 100
+
+
+def test_fit_iq_refuses_misaligned_times(tmp_path):
+    values = pair_values()
+    with pytest.raises(record.RecordError, match="sample times differ"):
+        measure.fitted_errors_iq(pair_record(tmp_path, values["i"], values["q"], shift=1e-9))
+
+
+def test_fit_iq_refuses_a_single_channel_record(tmp_path):
+    values = pair_values()
+    with pytest.raises(record.RecordError, match="expected 4 numbers"):
+        measure.fitted_errors_iq(sine_record(tmp_path, values["i"]))

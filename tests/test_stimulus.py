@@ -14,10 +14,26 @@ def test_convert_acc_sine_spans_the_codes():
     assert min(codes) == 0 and max(codes) == 511
 
 
-@pytest.mark.parametrize("bench,arguments", [("convert", []), ("convert_acc", ["convert_acc"]), ("crosstalk", ["crosstalk"])])
+@pytest.mark.parametrize(
+    "bench,arguments",
+    [("convert", []), ("convert_acc", ["convert_acc"]), ("convert_iq", ["convert_iq"]), ("crosstalk", ["crosstalk"])],
+)
 def test_committed_codes_match_the_generator(bench, arguments, capsys):
     assert stimulus.main(arguments) == 0
     assert capsys.readouterr().out == (BENCH / f"{bench}_codes.inc").read_text()
+
+
+def test_pair_tone_is_a_cosine_and_a_sine():
+    codes = stimulus.iq_codes()
+    assert len(codes["i"]) == len(codes["q"]) == 64
+    assert codes["i"][0] == 511 and codes["q"][0] == 256
+    assert codes["q"] == stimulus.bench_codes("convert_acc")
+
+
+def test_pair_sources_drive_each_channel_pins():
+    names = [line.split()[0] for line in stimulus.iq_sources() if line.startswith(("v", "r"))]
+    pins = [f"code_{channel}{bit}" for channel in "iq" for bit in range(9)]
+    assert names == [name for pin in pins for name in (f"v{pin}", f"r{pin}")]
 
 
 def test_unknown_bench_is_a_usage_error(capsys):

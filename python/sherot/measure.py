@@ -1,8 +1,10 @@
 """Figures of the bench records.
 
-usage: python3 -m sherot.measure fit|fit_acc|inl|held RECORD
+usage: python3 -m sherot.measure fit|fit_acc|fit_iq|inl|held RECORD
 fit: RECORD holds the 128 settled samples of the coded sine (time, v(outp) - v(outn)); prints max_error_lsb.
 fit_acc: the same for the 64 settled samples of the convert_acc bench.
+fit_iq: RECORD holds the pair's 64 settled samples (time, v(outp_i) - v(outn_i), time, v(outp_q) - v(outn_q)) of the
+coded cosine on i and sine on q; prints max_error_lsb_i and max_error_lsb_q.
 inl: RECORD holds the outputs of all 512 codes, each once, in any order (code, v(outp) - v(outn)); prints inl_lsb.
 held: RECORD is the linearity bench's waveform (time, v(outp) - v(outn)), sampled at the close of each code's
 hold (sherot.staircase); prints inl_lsb.
@@ -52,11 +54,26 @@ def fitted_error_acc(path):
     return fitted_error(path, "convert_acc")
 
 
+def fitted_errors_iq(path):
+    """{channel: largest settled-sample error from its own fitted line} of the pair's record."""
+    codes = stimulus.iq_codes()
+    table = record.read_columns(path, len(codes["i"]), columns=4)
+    if any(time_i != time_q for time_i, _, time_q, _ in table):
+        raise record.RecordError(f"{path}: the two channels' sample times differ")
+    values = {"i": [row[1] for row in table], "q": [row[3] for row in table]}
+    return {channel: abs(linearity.worst(linearity.line_errors(codes[channel], values[channel]))) for channel in "iq"}
+
+
+def single(name, measure):
+    return lambda path: {name: measure(path)}
+
+
 FIGURES = {
-    "fit": ("max_error_lsb", fitted_error),
-    "fit_acc": ("max_error_lsb", fitted_error_acc),
-    "inl": ("inl_lsb", inl),
-    "held": ("inl_lsb", held_inl),
+    "fit": single("max_error_lsb", fitted_error),
+    "fit_acc": single("max_error_lsb", fitted_error_acc),
+    "fit_iq": lambda path: {f"max_error_lsb_{channel}": error for channel, error in fitted_errors_iq(path).items()},
+    "inl": single("inl_lsb", inl),
+    "held": single("inl_lsb", held_inl),
 }
 
 
@@ -64,13 +81,13 @@ def main(arguments):
     if len(arguments) != 2 or arguments[0] not in FIGURES:
         print(__doc__.strip().split("\n")[2], file=sys.stderr)
         return 2
-    name, measure = FIGURES[arguments[0]]
     try:
-        value = measure(arguments[1])
+        figures = FIGURES[arguments[0]](arguments[1])
     except (record.RecordError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
-    print(f"{name} = {value:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

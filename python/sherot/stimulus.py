@@ -1,8 +1,9 @@
 """Test codes for the DAC benches.
 
 usage: python3 -m sherot.stimulus [BENCH] > bench/BENCH_codes.inc
-writes the code pins' sources of the convert bench (the default) or of the convert_acc bench, or the pair's select
-lines of the crosstalk bench (crosstalk, or crosstalk_quiet with the stepping channel held at its rest code).
+writes the code pins' sources of the convert bench (the default), of the convert_acc bench or of the pair's convert_iq
+bench, or the pair's select lines of the crosstalk bench (crosstalk, or crosstalk_quiet with the stepping channel
+held at its rest code).
 """
 
 import math
@@ -15,14 +16,17 @@ CHANGE = 10e-9
 EDGE = 1e-9
 
 # samples of the coded sine of each bench, 7 cycles in every record
-SAMPLES = {"convert": 128, "convert_acc": 64}
+SAMPLES = {"convert": 128, "convert_acc": 64, "convert_iq": 64}
 CYCLES = 7
 
 
-def coded_sine(samples=128, cycles=7):
-    """Offset-binary codes of a full-scale sine, round(255.5 + 255.5 sin(2 pi cycles k / samples))."""
+def coded_sine(samples=128, cycles=7, phase=0.0):
+    """Offset-binary codes of a full-scale sine, round(255.5 + 255.5 sin(2 pi cycles k / samples + phase))."""
     middle = FULL_CODE / 2
-    return [math.floor(middle + middle * math.sin(2 * math.pi * cycles * k / samples) + 0.5) for k in range(samples)]
+    return [
+        math.floor(middle + middle * math.sin(2 * math.pi * cycles * k / samples + phase) + 0.5)
+        for k in range(samples)
+    ]
 
 
 def bits(code, width=9):
@@ -32,9 +36,9 @@ def bits(code, width=9):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def pwl_sources(codes, level="{vddd}"):
-    """One PWL source for each code pin. Sample k is set CHANGE after the rising edge that opens its period, so it
-    is steady through the falling edge that registers it; code 0 stands before the first sample."""
+def pwl_sources(codes, level="{vddd}", pin="code"):
+    """One PWL source for each code pin (pin0 to pin8). Sample k is set CHANGE after the rising edge that opens its
+    period, so it is steady through the falling edge that registers it; code 0 stands before the first sample."""
     lines = []
     for bit in range(9):
         points, last = ["0 0"], 0
@@ -44,15 +48,26 @@ def pwl_sources(codes, level="{vddd}"):
                 start = (LEAD_IN + k * PERIOD + CHANGE) * 1e9
                 points.append(f"{start:g}n {level if last else 0} {start + EDGE * 1e9:g}n {level if value else 0}")
                 last = value
-        lines.append(f"vcode{bit} code_source{bit} 0 pwl(")
+        lines.append(f"v{pin}{bit} {pin}_source{bit} 0 pwl(")
         lines += [f"+ {point}" for point in points] + ["+ )"]
-        lines.append(f"rcode{bit} code_source{bit} code{bit} 50")
+        lines.append(f"r{pin}{bit} {pin}_source{bit} {pin}{bit} 50")
     return lines
 
 
 def bench_codes(bench):
     """The coded sine of a bench named in SAMPLES."""
     return coded_sine(SAMPLES[bench], CYCLES)
+
+
+def iq_codes():
+    """The pair's coded tone, a cosine on i and a sine on q."""
+    samples = SAMPLES["convert_iq"]
+    return {"i": coded_sine(samples, CYCLES, math.pi / 2), "q": coded_sine(samples, CYCLES)}
+
+
+def iq_sources():
+    codes = iq_codes()
+    return pwl_sources(codes["i"], pin="code_i") + pwl_sources(codes["q"], pin="code_q")
 
 
 # crosstalk bench: in each of its two runs one channel is held at a full-scale code while the other rests at
@@ -120,6 +135,7 @@ def crosstalk_sources(quiet=False):
 GENERATORS = {
     "convert": lambda: pwl_sources(bench_codes("convert")),
     "convert_acc": lambda: pwl_sources(bench_codes("convert_acc")),
+    "convert_iq": iq_sources,
     "crosstalk": crosstalk_sources,
     "crosstalk_quiet": lambda: crosstalk_sources(quiet=True),
 }
