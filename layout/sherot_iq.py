@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from draw import ACTIV, METAL1, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, METAL4, METAL5, POLY, Drawing, Frame
+from draw import ACTIV, METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, METAL4, METAL5, POLY, Drawing, Frame
 
 # Channel i stands as in the single macro, and channel q is its mirror image about a line through the middle of
 # the bias, so the two finger arrays face each other across it and their centroids share one x.
@@ -11,16 +11,6 @@ BIAS_GAP = 2000
 BIAS_VBP_X = 20000
 BIAS_VBPC = (4910, -5800)
 LOAD_GAP = 1000
-# Each channel's isolation resistors stand in a bank between the loads: eight upright rhigh segments, vbp's
-# four on the left and vbpc's four on the right, joined on Metal1 at alternate ends so that both ends of each
-# resistor are at the top. Channel i's bank is mirrored for q.
-BANK_X = 84000
-BANK_Y = 10000
-BANK_PITCH = 2000
-SEGMENT_LENGTH = 38500
-# heights of each channel's vbpc and vbp lines over its core's top edge
-JOG_VBPC = 600
-JOG_VBP = 1400
 CLOCK_GAP = 1000
 EDGE = 600
 
@@ -37,7 +27,7 @@ output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/sherot_iq_macro.gds"
 folder = os.path.dirname(output)
 drawing = Drawing("sherot_iq_macro")
 layout = drawing.layout
-box, stack, label, via = drawing.box, drawing.stack, drawing.label, drawing.via
+box, stack, label = drawing.box, drawing.stack, drawing.label
 cells = {name: drawing.read(os.path.join(folder, f"sherot_{name}.gds")) for name in ("channel", "bias", "load")}
 labels = {name: drawing.labels(index) for name, index in cells.items()}
 size = {name: layout.cell(index).bbox() for name, index in cells.items()}
@@ -141,39 +131,28 @@ low, high = channel["clk"][1], mirror_y - channel["clk"][1]
 box(METAL3, clock_x - 150, low - 150, clock_x + 150, high + 150)
 label("clk", clock_x, axis, METAL3_LABEL)
 
-# isolation banks, with each channel's lines on Metal3 over its core's top edge to the bank
-segment = drawing.pcell("rhigh", w="0.5u", l=f"{SEGMENT_LENGTH / 1000:g}u", b="0")
-column = [BANK_X + index * BANK_PITCH + 250 for index in range(8)]
-head_low = BANK_Y - 280
-head_high = BANK_Y + SEGMENT_LENGTH + 280
-for side in sides.values():
-    for x in column:
-        side.place(segment, x - 250, BANK_Y)
-    for first, second, y in ((0, 1, head_low), (1, 2, head_high), (2, 3, head_low),
-                             (4, 5, head_low), (5, 6, head_high), (6, 7, head_low)):
-        side.box(METAL1, column[first] - 230, y - 130, column[second] + 230, y + 130)
-    for net, jog, end in (("vbp", JOG_VBP, column[0]), ("vbpc", JOG_VBPC, column[4])):
-        x, y = channel[net]
-        level = core_top + jog
-        side.box(METAL3, x - 150, y, x + 150, level + 150)
-        side.box(METAL3, x - 150, level - 150, end + 150, level + 150)
-        side.via("Metal1", "Metal2", end, head_high)
-        side.box(METAL2, end - 150, head_high, end + 150, level)
-        side.via("Metal2", "Metal3", end, level)
+# vbp and vbpc: straight Metal3 lines from core to core past the bias, which draws no Metal3
+for net in ("vbp", "vbpc"):
+    x, y = channel[net]
+    box(METAL3, x - 150, y, x + 150, mirror_y - y)
 
-# shared ends: the bias's vbp and vbpc to the columns that join the two banks
-for x in (column[3], column[7]):
-    for y in (head_high, mirror_y - head_high):
-        via("Metal1", "Metal2", x, y)
-    box(METAL2, x - 150, head_high, x + 150, mirror_y - head_high)
-vbp_x, vbp_y = bias_x + BIAS_VBP_X, bias_y + labels["bias"]["vbp"][1]
-stack("Metal2", "Metal3", vbp_x, vbp_y)
-box(METAL3, vbp_x - 150, vbp_y - 150, column[3] + 150, vbp_y + 150)
-stack("Metal2", "Metal3", column[3], vbp_y)
-vbpc_x, vbpc_y = BIAS_VBPC[0] + bias_x, BIAS_VBPC[1] + bias_y
-stack("Metal1", "Metal3", vbpc_x, vbpc_y)
-box(METAL3, vbpc_x - 150, vbpc_y - 150, column[7] + 150, vbpc_y + 150)
-stack("Metal2", "Metal3", column[7], vbpc_y)
+# vbpc: across on Metal3 and up to the bias's sink drain
+x = channel["vbpc"][0]
+jog_vbpc = core_top + 600
+target_x, target_y = BIAS_VBPC[0] + bias_x, BIAS_VBPC[1] + bias_y
+box(METAL3, x - 150, jog_vbpc - 150, target_x + 150, jog_vbpc + 150)
+box(METAL3, target_x - 150, jog_vbpc - 150, target_x + 150, target_y + 150)
+stack("Metal1", "Metal3", target_x, target_y)
+
+# vbp: across on Metal2 above vbpc's jog, and up to the bias's vbp track
+x = channel["vbp"][0]
+jog_vbp = core_top + 1400
+target_x, target_y = bias_x + BIAS_VBP_X, bias_y + labels["bias"]["vbp"][1]
+stack("Metal2", "Metal3", x, jog_vbp)
+box(METAL2, x - 145, jog_vbp - 150, target_x + 145, jog_vbp + 150)
+stack("Metal2", "Metal3", target_x, jog_vbp)
+box(METAL3, target_x - 150, jog_vbp - 150, target_x + 150, target_y + 150)
+stack("Metal2", "Metal3", target_x, target_y)
 
 # iref: out to the right edge on Metal5, over the supply trunks, between the loads
 x, y = labels["bias"]["iref"]
