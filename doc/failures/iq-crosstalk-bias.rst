@@ -91,7 +91,7 @@ conductance of up to 43 nS, and on 2 of 20 dies at tt and 3 of 20 at slow as a n
 5 nS resolution (-5.45, -6.58 and -5.88 nS), where the bench stops (``signoff sim signoff/sherot_iq.toml iq_model
 --corner C``, same commit). With only vbp isolated the readings were the same, with only vbpc isolated they
 stayed at the bench's 200 Mohm floor, and holds of 6 us read the same, so the effect is static and comes from the
-resistance on vbp. A resistance on vbp small enough for the model bench (under about 50 kohm, near the bias's own
+resistance on vbp. A resistance on vbp small enough for the model bench (under about 50 kohm, an estimate scaled from these readings and not run, near the bias's own
 output resistance) leaves the crosstalk over its row (0.0106 LSB at tt with 100 kohm on both lines).
 
 The remaining way is a lower output resistance of the bias on vbp, which sets both the size of the shift and its
