@@ -436,12 +436,17 @@ charge tolerance that the linearity and convert decks use.
 ## Open items
 
 signoff/pending lists every row, cell and fault of the specification that is not met or not built yet, each
-with its reason, and CI prints it. It holds none of the specification's now, and one of the project's own: the
-idle_tone row, whose worst die reads -49.72 dBFS at slow against at most -50 dBFS (failure note "Idle tone of
+with its reason, and CI prints it. It holds none of the specification's now, and two of the project's own. The
+idle_tone row's worst die reads -49.72 dBFS at slow against at most -50 dBFS (failure note "Idle tone of
 accumulated rotation over its row at slow"), so signoff/sherot.toml ends in SIGNOFF OPEN. The note records three
 attempts, each run in NumPy on the model bench's unit currents (python/sherot/idle_study.py): with the mode's rule
 and the drawn fingers 1.8% of dies at slow lie over the row, and holding the middle ring at LW-DEM in the mode
-would meet it but departs from the mode's rule, so none was taken. The accumulated
+would meet it but departs from the mode's rule, so none was taken. The pair's crosstalk row reads 0.0335, 0.0361
+and 0.0499 LSB at tt, slow and fast against at most 0.01 LSB, so signoff/sherot_iq.toml ends in SIGNOFF OPEN
+(failure note "Crosstalk of the pair through the shared bias"). Its three attempts are recorded in
+signoff/attempts/crosstalk_1.txt to crosstalk_3.txt: two sizes of ideal decoupling, and a resistor of 500 kOhm
+to each channel's lines, which met the row but stopped the pair's model bench on 5 of 60 dies. A lower output resistance of the
+bias on vbp, a change of the drawn bias leaf, is not tried yet. The accumulated
 rotation's logic is also over the plan's power budget for the mode, 19.38 uW against 2 uW (failure note
 "Accumulated rotation's logic over its power budget"). No check judges that budget, so it stands here and not
 in signoff/pending, which keeps only rows under which a check fails. The stretch rows dem_gain, static_dem_gain and acc_gain are missed, as the Results section
