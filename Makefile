@@ -126,14 +126,20 @@ curves:
 crossings: logic layout
 	$(PYTHON) -m sherot.crossings
 
+# the converter's and the pair's long single runs leave cores free, so each runs in a lane of its own
+# beside the other configurations, which run one after another
+LANES := sherot sherot_iq
 test: logic layout model
 	python3 -m pytest -q
-	@# the converter's long single runs leave cores free, so the other configurations run beside it
-	mkdir -p build/ci && rm -f build/ci/sherot.status
+	mkdir -p build/ci && rm -f $(LANES:%=build/ci/%.status)
 	status=0; \
-	( signoff run signoff/sherot.toml > build/ci/sherot.log 2>&1; echo $$? > build/ci/sherot.status ) & \
-	for config in $(filter-out signoff/sherot.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
-	wait; cat build/ci/sherot.log; [ "$$(cat build/ci/sherot.status)" = 0 ] || status=1; exit $$status
+	for lane in $(LANES); do \
+		( signoff run signoff/$$lane.toml > build/ci/$$lane.log 2>&1; echo $$? > build/ci/$$lane.status ) & \
+	done; \
+	for config in $(filter-out $(LANES:%=signoff/%.toml),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait; \
+	for lane in $(LANES); do cat build/ci/$$lane.log; [ "$$(cat build/ci/$$lane.status)" = 0 ] || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build
