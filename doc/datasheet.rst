@@ -804,7 +804,7 @@ gives a gain difference of 0.072%. That is under 0.1%, so the channels keep sepa
 
 .. image:: sherot_iq_macro.png
 
-The pair's figures below come from signoff/sherot_iq.toml in the .ci/run of commit 69da2b9 on a clean clone, each
+The pair's figures below come from signoff/sherot_iq.toml in the .ci/run of commit 8f3a827 on a clean clone, each
 row the project's own. The model bench runs one die's bias, both channels and both loads on the extracted leaves
 in one transient through the pair's schematic, reading unit k of both channels in the same hold, and then each
 channel's real-number model with its own logic on a complex tone (i = cos, q = sin, -1 dBFS, 193 cycles in 4096
@@ -859,20 +859,21 @@ retiming is left out of that deck.
 The gain match is the random part alone, because the two channels share the reference pair. The linear
 gradient adds the 0.072% per 1% per mm given above.
 
-The two channels share vbp and vbpc. A channel that steps between mid-scale and either end of its range moves
-each unit's switch source node by about 3.8 mV, and the core couples that node to vbp (44.5 fF) and vbpc (18 fF),
-so both lines take a small charge that reaches the other channel at once. The shift moves every finger of the
-other channel by the same fraction, which cancels between its outputs at mid-scale and counts fully at codes 0
-and 511. The crosstalk bench therefore holds one channel at 511 (q) or 0 (i) while the other steps 0 and 511 in
-turn for 16 periods from mid-scale and back, and the held channel's period average moves by up to 0.05 LSB, five
-times the project's limit of 0.01 LSB. A channel held at mid-scale moves by about 1e-4 LSB, and the bench reads
-under 0.0004 LSB with both channels held (hand runs at commit 0e9448d). Hand runs that split the lines at tt show
-that vbp carries most of the kick: an ideal vbp for both channels reads 0.0048 LSB, and decoupling would need
-well over 100 pF on each line. A resistor of 500 kOhm from each line to each channel met the row (0.0044, 0.0034
-and 0.0081 LSB at tt, slow and fast), but the fingers' gate current in it lowered each channel's gain by about 0.5% and
-varied with the output voltage, and the pair's model bench stopped on 5 of 60 dies, so it was not taken. The row stands
-open with three recorded attempts, and a lower output resistance of the bias on vbp, which changes the drawn
-bias leaf, is the way left (failure note "Crosstalk of the pair through the shared bias").
+The two channels share vbp and vbpc. A channel that steps between mid-scale and either end of its range moves each
+unit's switch source node by about 3.8 mV, and the core couples that node to vbp (44.5 fF) and vbpc (18 fF), so
+both lines take a small charge that reaches the other channel at once. The shift moves every finger of the other
+channel by the same fraction, which cancels between its outputs at mid-scale and counts fully at codes 0 and 511.
+The crosstalk bench therefore holds one channel at 511 (q) or 0 (i) while the other steps 0 and 511 in turn for 16
+periods from mid-scale and back, and the held channel's period average moves by up to 0.05 LSB, five times the
+project's limit of 0.01 LSB. A channel held at mid-scale moves by about 1e-4 LSB, and the bench reads under 0.0004
+LSB with both channels held (hand runs at commit 0e9448d). Hand runs that split the lines at tt, on copies of the
+bench's deck at commit 4585d56, show that vbp carries most of the kick: an ideal vbp for both channels reads 0.0048
+LSB, and decoupling would need well over 100 pF on each line. A resistor of 500 kOhm from each line to each channel
+met the row (0.0044, 0.0034 and 0.0081 LSB at tt, slow and fast, commit e54c7b2), but the fingers' gate current in
+it lowered each channel's gain by about 0.5% and varied with the output voltage, and the pair's model bench stopped
+on 5 of 60 dies, so it was not taken. The row stands open with three recorded attempts, and a lower output
+resistance of the bias on vbp, which changes the drawn bias leaf, is the way left (failure note "Crosstalk of the
+pair through the shared bias").
 
 The pair's convert bench runs both channels on transistors with their logic in d_cosim, a coded cosine of 7 cycles
 in 64 samples on i and the sine on q, LW-DEM. Both logic blocks are compiled into one library

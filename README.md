@@ -129,9 +129,9 @@ doc/datasheet.rst, gives the same figures as a reference manual.
 | power_analog_pair (sherot_iq.toml, stretch, no limit, tt) | convert_iq.p_analog_uw | | 169.2 uW | | | pair schematic, extracted leaves |
 | iq_macro_lsb_i, iq_macro_lsb_q (sherot_iq_macro.toml, own rows) | lsb.lsb_i_mv, lsb_q_mv | 0.85 to 1.20 mV | 1.011, 1.011 mV | 1.104, 1.104 mV | 0.918, 0.918 mV | extracted pair macro |
 
-The pair's rows (sherot_iq.toml and sherot_iq_macro.toml) come from the .ci/run of commit 69da2b9 on a clean
-clone, where sherot_iq.toml ended in SIGNOFF OPEN (crosstalk and the two conversion rows) and
-sherot_iq_macro.toml in SIGNOFF PASS. Its planted fault iq_crossed_q (q's outputs crossed in
+The pair's rows (sherot_iq.toml and sherot_iq_macro.toml) come from the .ci/run of commit 8f3a827 on a clean
+clone, where sherot_iq.toml ended in SIGNOFF OPEN (crosstalk) and sherot_iq_macro.toml in SIGNOFF PASS. The rows
+that the runs of 69da2b9 and 472d84c also judged read the same there. Its planted fault iq_crossed_q (q's outputs crossed in
 spice/sherot_iq.spice) was caught by image_rejection_two_dies in the same run.
 
 All six planted faults of the converter were caught in the same run: crossed_top_unit (full_scale), fault_seven_finger_unit
@@ -248,57 +248,54 @@ carry the same loads.
 
 ## CPU time
 
-The whole .ci/run of commit 69da2b9 took 24 minutes 1 s of wall time on 8 cores and 8,336 CPU-seconds (139
-minutes, user and system time of every process it started, from `/usr/bin/time -v`), with no other simulation
-on the machine. That is more than twice the hour that the CI budget aims at. `make test` now runs
-signoff/sherot.toml beside the other configurations, because its long single convert runs leave cores free, and
-the two lanes together keep the wall time inside 30 minutes where one after another would take about 38. The
-sharing of cores also inflates the CPU time: convert's analysis took 2,220 s against 1,345 s when the
-configurations ran one after another (CI run of commit 6829756, 18 minutes 0 s and 5,417 CPU-seconds). The I/Q
-pair added 2,691 s of analysis for its model bench (45 s a die, against the plan's 10 s; failure note "Pair model
-bench over its CPU budget"), 1,216 s for the crosstalk bench and 206 s for the pair macro's LSB deck. On a
-2-core machine the same work takes about 70 minutes plus the longest single run, inside CI's two hours.
+The last .ci/run, of commit 8f3a827 on a clean clone, ended with exit 0 in 24 minutes 32 s of wall time on 8
+cores and 9,738 CPU-seconds (162 minutes, user and system time of every process it started, from
+`/usr/bin/time -v`), with no other simulation on the machine. It gave SIGNOFF PASS for seven configurations and
+SIGNOFF OPEN for sherot (idle_tone) and sherot_iq (crosstalk), each open row listed in signoff/pending, and every
+planted fault was caught. That is well over twice the hour that the CI budget aims at. `make test` runs
+signoff/sherot.toml and signoff/sherot_iq.toml each in a lane of its own beside the other configurations, which
+run one after another, because the long single runs of convert, crosstalk and convert_iq leave cores free. With
+sherot_iq.toml in the second lane, as in the run of commit 472d84c, CI took 28 minutes 34 s and 10,364
+CPU-seconds, and run one after another the configurations would take over 40 minutes. The sharing of cores also
+inflates the CPU time: convert's analysis took 2,831 s against 1,345 s when the configurations ran one after
+another (CI run of commit 6829756, 18 minutes 0 s and 5,417 CPU-seconds). The I/Q pair takes 3,123 s of analysis
+for its model bench (52 s a die, against the plan's 10 s; failure note "Pair model bench over its CPU budget"),
+1,799 s for the crosstalk bench, 724 s for its convert bench and 704 s for the pair macro's LSB deck. On a
+2-core machine the same CPU time takes about 81 minutes, less where fewer processes share the cores, inside
+CI's two hours.
 
-The last .ci/run, of commit 4497237 on a clean clone, ended with exit 0 in 20 minutes 56 s and 7,384
-CPU-seconds: SIGNOFF PASS for seven configurations, and SIGNOFF OPEN for sherot (idle_tone) and sherot_iq
-(crosstalk and the two conversion rows), each open row listed in signoff/pending, with every planted fault
-caught. That commit differs from 69da2b9 in the idle_tone row's attempt records, the seven-finger fault's build
-and the documents.
+The table gives each bench's ngspice analysis time summed over its runs in the CI run of commit 8f3a827, with
+three lanes sharing the 8 cores, beside the CI runs of commits 6829756 and 21dd153, which ran one configuration
+at a time.
 
-The table gives each bench's ngspice analysis time summed over its runs in the CI run of commit 69da2b9, with
-two configurations sharing the 8 cores, beside the CI runs of commits 6829756 and 21dd153, which ran one
-configuration at a time.
-
-| Bench | Runs in CI | Analysis time, CI run of 69da2b9 (s) | Analysis time, CI run of 6829756 (s) | Analysis time, CI run of 21dd153 (s) |
+| Bench | Runs in CI | Analysis time, CI run of 8f3a827 (s) | Analysis time, CI run of 6829756 (s) | Analysis time, CI run of 21dd153 (s) |
 |---|---|---|---|---|
-| convert | tt, slow, fast | 2,220 | 1,345 | 2,222 |
-| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 755 | 564 | 545 |
-| model | 20 samples at each of tt, slow and fast; ngspice only, the model's 12 records a die add about 3 to 4 s of Verilator CPU | 1,012 (16.9 a sample) | 503 (8.4 a sample) | 511 (8.5 a sample) |
-| linearity | tt, slow, fast | 631 | 426 | 382 |
-| agreement | tt: the convert deck and the model bench's blocks | 361 | 351 | 580 |
-| macro settling (sherot_macro.toml) | tt, slow, fast, on the extracted macro | 325 | 339 | |
-| iq_model (sherot_iq.toml) | command, for each die: the pair's schematic over the extracted bias, core, low cells and loads, each switch pair driven from its select line through 2 kOhm (bench/iq_blocks.inc), in one transient of 2 us holds that read unit k of both channels together; then each channel's real-number model with its own logic on i = cos and q = sin (-1 dBFS, 193 cycles in 4096 samples, LW-DEM) | gain_match_pct, image_rejection_dbc, sfdr_i_dbc, sfdr_q_dbc (python/sherot/iq_bench.py) |
-| crosstalk (sherot_iq.toml) | the pair's schematic with its retiming, select lines from bench sources through 2 kOhm (bench/crosstalk_codes.inc); two runs, one holding q at 511 while i rests at 256, steps 0 and 511 in turn for 16 periods and rests again, the other holding i at 0 while q does the same from 255 | crosstalk_lsb (largest shift of the held channel's period average, rising edge to rising edge, from its two quiet periods), peak_lsb (python/sherot/crosstalk.py) |
-| convert_iq (sherot_iq.toml) | the pair with both channels' logic in one d_cosim library (bench/iq_logic.inc, rtl/sherot_iq_cosim.sv) sharing clk, rst_n, dem_en and dem_acc (low); 64 samples of round(255.5 + 255.5 cos(2 pi 7 k / 64)) on i and of the sine on q (bench/convert_iq_codes.inc), each read 240 ns after the rising edge that applies it | max_error_lsb_i, max_error_lsb_q (python/sherot/measure.py fit_iq), p_analog_uw (vdda power of the pair over the 64 periods) |
-| lsb (sherot_iq_macro.toml) | the extracted pair macro, both channels at code 0 and then 511 from bench sources | lsb_i_mv, lsb_q_mv |
-| headroom | tt, slow, fast | 262 | 258 | 266 |
-| convert_acc | tt, 64 samples with accumulated rotation | 222 | 197 | |
-| fullscale | tt, slow, fast | 285 | 158 | 169 |
-| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 123 | 114 | 128 |
-| driver | tt, slow, fast | 84 | 85 | 80 |
-| slice (sherot_retiming.toml) | tt, slow, fast | 80 | 74 | 53 |
-| noise | tt, slow, fast | 34 | 30 | |
-| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the core's GDS is rebuilt | 0 (its build stopped in that run; commit 4497237 builds the leaves alone) | 14 | 10 |
-| latch_race | slow | (none printed) | (its deck prints no analysis time) | |
-| logic | once, Icarus, and once for each of its two faults | about 3 of process CPU a run | about 3 of process CPU a run | |
+| convert | tt, slow, fast | 2,831 | 1,345 | 2,222 |
+| settling | tt, slow, fast, with a 1 ns step over 4.5 us | 1,081 | 564 | 545 |
+| model | 20 samples at each of tt, slow and fast; ngspice only, the model's 12 records a die add about 3 to 4 s of Verilator CPU | 1,268 (21.1 a sample) | 503 (8.4 a sample) | 511 (8.5 a sample) |
+| linearity | tt, slow, fast | 903 | 426 | 382 |
+| agreement | tt: the convert deck and the model bench's blocks | 454 | 351 | 580 |
+| macro settling (sherot_macro.toml) | tt, slow, fast, on the extracted macro | 869 | 339 | |
+| headroom | tt, slow, fast | 403 | 258 | 266 |
+| convert_acc | tt, 64 samples with accumulated rotation | 296 | 197 | |
+| fullscale | tt, slow, fast | 339 | 158 | 169 |
+| fault crossed_top_unit | fullscale at tt, slow and fast on the patched copy | 132 | 114 | 128 |
+| driver | tt, slow, fast | 122 | 85 | 80 |
+| slice (sherot_retiming.toml) | tt, slow, fast | 213 | 74 | 53 |
+| noise | tt, slow, fast | 50 | 30 | |
+| fault_seven_finger_unit | dies 1 and 2 of the model bench at tt, after the leaves' GDS is rebuilt | 18 | 14 | 10 |
+| latch_race | slow | (its deck prints no analysis time) | (its deck prints no analysis time) | |
+| logic | once, Icarus, and once for each of its two faults | not printed by ngspice | about 3 of process CPU a run | |
 | flow | once, OpenROAD-flow-scripts with 2 cores | not measured apart | about 137 of process CPU (hand run beside a second flow) | |
-| iq_model (sherot_iq.toml) | 20 samples at each of tt, slow and fast, the pair's blocks and two model records a die | 2,691 (44.9 a sample) | | |
-| crosstalk (sherot_iq.toml) | tt, slow, fast, two runs each | 1,216 | | |
-| lsb (sherot_iq_macro.toml) | tt, slow, fast, on the extracted pair macro | 206 | | |
-| fault iq_crossed_q | dies 1 and 2 of the pair's model bench at tt on the patched copy | 38 | | |
+| iq_model (sherot_iq.toml) | 20 samples at each of tt, slow and fast, the pair's blocks and two model records a die | 3,123 (52.1 a sample) | | |
+| crosstalk (sherot_iq.toml) | tt, slow, fast, two runs each | 1,799 | | |
+| convert_iq (sherot_iq.toml) | tt, 64 samples, both channels' logic in d_cosim | 724 (370 in a hand run at commit e695c78 with two other simulations on the machine) | | |
+| lsb (sherot_iq_macro.toml) | tt, slow, fast, on the extracted pair macro | 704 | | |
+| fault iq_crossed_q | dies 1 and 2 of the pair's model bench at tt on the patched copy | 42 | | |
 
-Summed over every bench, corner, sample and fault, ngspice's analysis time was 10,545 s in the run of 69da2b9,
-4,457 s in the run of 6829756 and 4,947 s in the run of 21dd153.
+Summed over every bench, corner, sample and fault, ngspice's analysis time was 15,372 s in the run of 8f3a827,
+4,457 s in the run of 6829756 and 4,947 s in the run of 21dd153. The 8f3a827 sum exceeds the run's CPU time, so
+ngspice's analysis time also counts time spent waiting for a core, and the shared cores stretch it.
 
 The convert deck run alone on an otherwise idle machine took 364, 505 and 388 CPU-seconds at tt, slow and fast
 (`/usr/bin/time` of `signoff sim`, hand runs at commit 2e28326). Each small configuration was run alone with
@@ -397,6 +394,10 @@ so that its nets keep their names after extraction.
 | load (sherot_load.toml) | the drawn loads, 32 uA into each side through 10 MOhm, with the next stage | load_ohm (the load farther from 4 kOhm), load_match_pct (100 x \|load_p / load_n - 1\|) |
 | slice (sherot_retiming.toml) | the drawn clock buffer and three drawn slices (latch and driver) on the same clock and data, with 14 more latches as clock load and the trunk loads of the macro's extraction; the clock pin through 50 Ohm, data through 2 kOhm to each latch, moving 0.5 ns after a falling edge; the slices drive a top unit's switch pair fed 8 uA, a middle unit's fed 1 uA and a low cell's fed 125 nA | crossing_v, delay_ns (clock pin's rising edge to the crossing of gp and gn, top slice), delay_mid_ns, delay_lsb_ns, segment_skew_ps (largest spread of the three crossings, both data directions), skew_ps (ck against ckb, both edges) |
 | macro settling (sherot_macro.toml) | the extracted macro, its 17 select lines from bench sources through 2 kOhm, moving 0.5 ns after a falling edge, the clock pin through 50 Ohm, the bench reference and the 1 pF next stage on each output; codes 0, 511, 0, 255, 256 and 255, each held two periods, with a 2 ns time step | error_lsb, the largest error 100 ns after the rising edge of the steps 0 to 511, 511 to 0, 255 to 256 and 256 to 255 against each code's level at the close of its hold, in the run's own (V(511) - V(0)) / 511; lsb_mv, that LSB; carry_lsb, the step from 255 to 256 in LSB; setup_error_lsb, the same error on the step from 0 to 255 |
+| iq_model (sherot_iq.toml) | command, for each die: the pair's schematic over the extracted bias, core, low cells and loads, each switch pair driven from its select line through 2 kOhm (bench/iq_blocks.inc), in one transient of 2 us holds that read unit k of both channels together; then each channel's real-number model with its own logic on i = cos and q = sin (-1 dBFS, 193 cycles in 4096 samples, LW-DEM) | gain_match_pct, image_rejection_dbc, sfdr_i_dbc, sfdr_q_dbc (python/sherot/iq_bench.py) |
+| crosstalk (sherot_iq.toml) | the pair's schematic with its retiming, select lines from bench sources through 2 kOhm (bench/crosstalk_codes.inc); two runs, one holding q at 511 while i rests at 256, steps 0 and 511 in turn for 16 periods and rests again, the other holding i at 0 while q does the same from 255 | crosstalk_lsb (largest shift of the held channel's period average, rising edge to rising edge, from its two quiet periods), peak_lsb (python/sherot/crosstalk.py) |
+| convert_iq (sherot_iq.toml) | the pair with both channels' logic in one d_cosim library (bench/iq_logic.inc, rtl/sherot_iq_cosim.sv) sharing clk, rst_n, dem_en and dem_acc (low); 64 samples of round(255.5 + 255.5 cos(2 pi 7 k / 64)) on i and of the sine on q (bench/convert_iq_codes.inc), each read 240 ns after the rising edge that applies it | max_error_lsb_i, max_error_lsb_q (python/sherot/measure.py fit_iq), p_analog_uw (vdda power of the pair over the 64 periods) |
+| lsb (sherot_iq_macro.toml) | the extracted pair macro, both channels at code 0 and then 511 from bench sources | lsb_i_mv, lsb_q_mv |
 
 The logic bench, bench/sherot_logic_bench.sv, is a self-checking SystemVerilog testbench that signoff runs
 through Icarus (`iverilog -g2012`, `vvp -n`). It drives rtl/sherot_logic.sv and feeds its selection to the
