@@ -252,7 +252,8 @@ The last .ci/run, of commit 8f3a827 on a clean clone, ended with exit 0 in 24 mi
 cores and 9,738 CPU-seconds (162 minutes, user and system time of every process it started, from
 `/usr/bin/time -v`), with no other simulation on the machine. It gave SIGNOFF PASS for seven configurations and
 SIGNOFF OPEN for sherot (idle_tone) and sherot_iq (crosstalk), each open row listed in signoff/pending, and every
-planted fault was caught. That is well over twice the hour that the CI budget aims at. `make test` runs
+planted fault was caught. The .ci/run of commit 1c5a25b, which changes the documents alone, ended the same way
+in 24 minutes 58 s and 10,040 CPU-seconds. That is well over twice the hour that the CI budget aims at. `make test` runs
 signoff/sherot.toml and signoff/sherot_iq.toml each in a lane of its own beside the other configurations, which
 run one after another, because the long single runs of convert, crosstalk and convert_iq leave cores free. With
 sherot_iq.toml in the second lane, as in the run of commit 472d84c, CI took 28 minutes 34 s and 10,364
