@@ -17,21 +17,18 @@ all: logic layout model
 
 logic: $(LOGIC_LIB) $(IQ_LOGIC_LIB)
 
-# vlnggen names its library after a .v source only, so a .sv build
-# comes out as .so and is renamed. ngspice exits 0 even when verilator
-# fails, and the missing file then stops the mv.
+# Each library is built in a folder of its own, its top module named as the file. vlnggen names
+# its library after a .v source only, so a .sv build comes out as .so and is renamed. ngspice
+# exits 0 even when verilator fails, and the missing file then stops the mv.
+VLNGGEN = rm -rf $(@D) && mkdir -p $(@D) && \
+	cd $(@D) && ngspice vlnggen -- -Wall --top-module $(basename $(@F)) $(abspath $^) < /dev/null && \
+	cd $(CURDIR) && mv $(@D)/.so $@
 $(LOGIC_LIB): $(RTL)
-	rm -rf build/logic
-	mkdir -p build/logic
-	cd build/logic && ngspice vlnggen -- -Wall --top-module sherot_cosim $(abspath $(RTL)) < /dev/null
-	mv build/logic/.so $@
+	$(VLNGGEN)
 
-# the pair's two logic blocks in one library, built the same way
+# the pair's two logic blocks in one library
 $(IQ_LOGIC_LIB): $(IQ_RTL)
-	rm -rf build/logic_iq
-	mkdir -p build/logic_iq
-	cd build/logic_iq && ngspice vlnggen -- -Wall --top-module sherot_iq_cosim $(abspath $(IQ_RTL)) < /dev/null
-	mv build/logic_iq/.so $@
+	$(VLNGGEN)
 
 model: $(MODEL)
 
