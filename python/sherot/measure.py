@@ -17,10 +17,15 @@ from . import linearity, record, staircase, stimulus
 CODES = stimulus.FULL_CODE + 1
 
 
+def line_error(codes, values):
+    """Largest error of the settled samples from the line fitted to them for gain and offset, in LSB."""
+    return abs(linearity.worst(linearity.line_errors(codes, values)))
+
+
 def fitted_error(path, bench="convert"):
     codes = stimulus.bench_codes(bench)
     table = record.read_columns(path, len(codes))
-    return abs(linearity.worst(linearity.line_errors(codes, [value for _, value in table])))
+    return line_error(codes, [value for _, value in table])
 
 
 def worst_inl(by_code):
@@ -61,7 +66,7 @@ def fitted_errors_iq(path):
     if any(time_i != time_q for time_i, _, time_q, _ in table):
         raise record.RecordError(f"{path}: the two channels' sample times differ")
     values = {"i": [row[1] for row in table], "q": [row[3] for row in table]}
-    return {channel: abs(linearity.worst(linearity.line_errors(codes[channel], values[channel]))) for channel in "iq"}
+    return {channel: line_error(codes[channel], values[channel]) for channel in "iq"}
 
 
 def single(name, measure):
